@@ -1,0 +1,315 @@
+"""Strong-arm sizing flow."""
+
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+from .. import devices, engine, runs, spec as specification
+from ..kits import get_kit
+from ..netlist import design_path, render
+from . import strongarm as equations
+
+# Decision test input, each side of the common mode
+TEST_INPUT_MV = 1.0
+
+# Output load of each comparator output, standing for the control's input pins
+OUTPUT_LOAD_FF = 5.0
+
+# Level that a losing output may touch, a third of the supply. The losing buffer glitches while
+# the latch resolves a small input, so the control must read the outputs once they have settled.
+WRONG_LEVEL_V = 0.35
+
+# Overdrive of the latch pairs at the start of regeneration
+LATCH_OVERDRIVE_V = 0.2
+
+# Optuna candidates evaluated in one deck per corner
+BATCH = 16
+
+# Widths that Optuna may choose, per finger in um
+SEARCH = {
+    "input": (0.42, 8.0),
+    "latch_n": (0.42, 6.0),
+    "latch_p": (0.42, 6.0),
+    "tail": (0.42, 8.0),
+    "reset": (0.42, 2.0),
+}
+
+FIGURES = ["delay_up_ns", "delay_down_ns", "wrong_v", "current_ua"]
+
+
+def equation_sizes(kit, table, targets):
+    """Starting sizes and the figures behind them."""
+    length = kit.length_um
+    nmos = table.device("n")
+    slow = nmos.corner("slow_cold")
+
+    # Size the input pair for its share of the offset
+    input_sigma = equations.INPUT_SHARE * targets.sigma_mv
+    input_width = equations.pair_width_for_sigma(nmos.avt_mv_um, input_sigma, length)
+
+    # Check headroom at the slow corner
+    overdrive = equations.input_overdrive(targets.common_mode_v, slow.vt_sat_v)
+    if overdrive < 0.1:
+        raise ValueError(f"input pair has {overdrive * 1000:.0f} mV of overdrive at slow_cold, below 100 mV")
+
+    # Size the NMOS latch for the rest, divided by the integration gain
+    gain = equations.integration_gain(slow.vt_sat_v, overdrive)
+    latch_sigma = math.sqrt(targets.sigma_mv**2 - input_sigma**2) * gain
+    latch_width = max(1.0, equations.pair_width_for_sigma(nmos.avt_mv_um, latch_sigma, length))
+
+    # Scale the remaining devices from the pair
+    widths = {
+        "input": input_width,
+        "latch_n": latch_width,
+        "latch_p": latch_width,
+        "tail": input_width / 2,
+        "reset": 1.0,
+    }
+    parts = {}
+    for name, total in widths.items():
+        parts[name] = equations.split_fingers(total, kit.min_width_um)
+    parts["buffer_n"] = (1, 1.0)
+    parts["buffer_p"] = (1, 2.0)
+
+    # Estimate speed and current
+    cox = nmos.cgg_on_ff_per_um2
+    out_load = cox * length * (2 * latch_width + 3.0) + OUTPUT_LOAD_FF
+    pmos_slow = table.device("p").corner("slow_cold")
+    gm = (slow.beta_ua_per_v2_um + pmos_slow.beta_ua_per_v2_um) * latch_width * LATCH_OVERDRIVE_V
+    switched = 2 * out_load + 2 * cox * length * latch_width + cox * length * widths["tail"]
+    notes = {
+        "input_sigma_mv": input_sigma,
+        "input_width_um": input_width,
+        "overdrive_slow_v": overdrive,
+        "integration_gain": gain,
+        "latch_sigma_mv": latch_sigma,
+        "latch_width_um": latch_width,
+        "total_sigma_mv": equations.total_sigma_mv(
+            equations.pair_sigma_mv(nmos.avt_mv_um, input_width, length),
+            equations.pair_sigma_mv(nmos.avt_mv_um, latch_width, length),
+            gain,
+        ),
+        "output_load_ff": out_load,
+        "latch_gm_us": gm,
+        "regeneration_tau_ns": equations.regeneration_tau_ns(out_load, gm),
+        "switching_current_ua": equations.switching_current_ua(switched, 1.05, targets.clock_mhz),
+        "kickback_charge_fc": cox * length * input_width * 0.5,
+    }
+    return parts, notes
+
+
+def sigma_of(kit, table, targets, candidate, fingers):
+    """Offset sigma of a candidate by the equations."""
+    nmos = table.device("n")
+    slow = nmos.corner("slow_cold")
+    overdrive = equations.input_overdrive(targets.common_mode_v, slow.vt_sat_v)
+    gain = equations.integration_gain(slow.vt_sat_v, overdrive)
+    input_width = candidate["w_input"] * fingers["input"]
+    latch_width = candidate["w_latch_n"] * fingers["latch_n"]
+    return equations.total_sigma_mv(
+        equations.pair_sigma_mv(nmos.avt_mv_um, input_width, kit.length_um),
+        equations.pair_sigma_mv(nmos.avt_mv_um, latch_width, kit.length_um),
+        gain,
+    )
+
+
+def parametric_netlist(kit, fingers, buffers):
+    """Strong-arm subcircuit whose searched widths are parameters."""
+    part = lambda name, width: SimpleNamespace(w_finger=width, fingers=fingers[name])
+    sizes = {
+        "tail": part("tail", "w_tail"),
+        "input_p": part("input", "w_input"),
+        "input_n": part("input", "w_input"),
+        "latch_n": part("latch_n", "w_latch_n"),
+        "latch_p": part("latch_p", "w_latch_p"),
+        "reset": part("reset", "w_reset"),
+        "buffer_n": SimpleNamespace(w_finger=buffers["buffer_n"][1], fingers=buffers["buffer_n"][0]),
+        "buffer_p": SimpleNamespace(w_finger=buffers["buffer_p"][1], fingers=buffers["buffer_p"][0]),
+    }
+    return render(kit.name, "strongarm", sizes)
+
+
+def bench_body(common_mode_v):
+    """Two comparators, one deciding up and one down, on supplies of their own."""
+    high = common_mode_v + TEST_INPUT_MV / 2000
+    low = common_mode_v - TEST_INPUT_MV / 2000
+    return "\n".join([
+        "* decision bench",
+        "Vsupply_up supply_up 0 {vdd}",
+        "Vsupply_down supply_down 0 {vdd}",
+        "Vclk clk 0 pulse(0 {vdd} 10n 0.1n 0.1n 49.9n 100n)",
+        f"Vhigh high 0 {high:.6f}",
+        f"Vlow low 0 {low:.6f}",
+        "Xup clk high low outp_up outn_up supply_up 0 strongarm",
+        "Xdown clk low high outp_down outn_down supply_down 0 strongarm",
+        *(f"Cload_{node} {node} 0 {OUTPUT_LOAD_FF}f" for node in ("outp_up", "outn_up", "outp_down", "outn_down")),
+    ])
+
+
+# Thresholds sit at 0.5 V, within 25 mV of half the supply at every corner
+ANALYSIS = [
+    "tran 20p 112n",
+    "meas tran t_up trig v(clk) val=0.5 rise=1 targ v(outp_up) val=0.5 rise=1",
+    "meas tran t_down trig v(clk) val=0.5 rise=1 targ v(outn_down) val=0.5 rise=1",
+    "meas tran wrong_up max v(outn_up) from=10n to=60n",
+    "meas tran wrong_down max v(outp_down) from=10n to=60n",
+    "meas tran charge integ i(vsupply_up) from=10n to=110n",
+    "let delay_up_ns = t_up * 1e9",
+    "let delay_down_ns = t_down * 1e9",
+    "let wrong_v = max(wrong_up, wrong_down)",
+    "let current_ua = -charge / 100e-9 * 1e6",
+]
+
+
+def make_batch(kit, fingers, buffers, targets, candidates):
+    return engine.Batch(
+        subcircuits=parametric_netlist(kit, fingers, buffers),
+        body=bench_body(targets.common_mode_v),
+        analysis=ANALYSIS,
+        figures=FIGURES,
+        candidates=candidates,
+    )
+
+
+def score(kit, table, targets, candidate, fingers, figures_by_corner):
+    """Cost of one candidate from its worst corner, with the figures it was judged on."""
+    corners = list(figures_by_corner)
+    delay = max(engine.worst({c: figures_by_corner[c][f] for c in corners}, "max")[1]
+                for f in ("delay_up_ns", "delay_down_ns"))
+    wrong_corner, wrong = engine.worst({c: figures_by_corner[c]["wrong_v"] for c in corners}, "max")
+    current_corner, current = engine.worst({c: figures_by_corner[c]["current_ua"] for c in corners}, "max")
+    sigma = sigma_of(kit, table, targets, candidate, fingers)
+    area = sum(candidate[f"w_{name}"] * fingers[name] for name in fingers) * kit.length_um
+
+    # Add a penalty for each margin below zero
+    margins = {
+        "delay": engine.margin(delay, maximum=targets.delay_ns) / targets.delay_ns,
+        "wrong": engine.margin(wrong, maximum=WRONG_LEVEL_V) / WRONG_LEVEL_V,
+        "current": engine.margin(current, maximum=targets.current_ua) / targets.current_ua,
+        "sigma": engine.margin(sigma, maximum=targets.sigma_mv) / targets.sigma_mv,
+    }
+    penalty = sum(-value for value in margins.values() if value < 0)
+    cost = current / targets.current_ua + area / 100.0 + 10 * penalty
+    judged = {
+        "worst_delay_ns": delay,
+        "worst_wrong_v": wrong,
+        "worst_wrong_corner": wrong_corner,
+        "worst_current_ua": current,
+        "worst_current_corner": current_corner,
+        "sigma_mv": sigma,
+        "gate_area_um2": area,
+        "feasible": penalty == 0,
+    }
+    return cost, judged
+
+
+def write_design(path, kit, fingers, buffers, candidate, run):
+    """Design file of the chosen sizes."""
+    lines = [
+        f"# Strong-arm comparator sizes, {kit.name}",
+        f"# Written by `ortdroopsizer size --kit {kit.name} --block strongarm` in run {run.number}.",
+        "# Widths are per finger in um, at the kit table's length.",
+    ]
+    entries = {
+        "tail": (fingers["tail"], candidate["w_tail"]),
+        "input_p": (fingers["input"], candidate["w_input"]),
+        "input_n": (fingers["input"], candidate["w_input"]),
+        "latch_n": (fingers["latch_n"], candidate["w_latch_n"]),
+        "latch_p": (fingers["latch_p"], candidate["w_latch_p"]),
+        "reset": (fingers["reset"], candidate["w_reset"]),
+        "buffer_n": buffers["buffer_n"],
+        "buffer_p": buffers["buffer_p"],
+    }
+    for name, (count, width) in entries.items():
+        lines += ["", f"[device.{name}]", f"w_finger = {width:.3f}", f"fingers = {count}"]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def run_size(arguments):
+    """Equations, Optuna trials over every corner, a final check, and the design file."""
+    import optuna
+
+    kit = get_kit(arguments.kit)
+    spec = specification.load(arguments.spec, kit.name, arguments.root)
+    corners = spec.corners
+    if arguments.corners:
+        corners = tuple(spec.corner(name) for name in arguments.corners.split(","))
+    if arguments.trials < 0:
+        raise ValueError("trials must not be negative")
+    table = devices.read(kit.name, arguments.root)
+    targets = equations.targets_from(spec)
+    run = runs.new_run(arguments.root, " ".join(["ortdroopsizer size", "--kit", kit.name, "--block", "strongarm"]))
+
+    # Size from equations
+    parts, notes = equation_sizes(kit, table, targets)
+    fingers = {name: parts[name][0] for name in SEARCH}
+    buffers = {name: parts[name] for name in ("buffer_n", "buffer_p")}
+    start = {f"w_{name}": parts[name][1] for name in SEARCH}
+    print("equations: " + ", ".join(f"{name} {count} x {width} um" for name, (count, width) in parts.items()), flush=True)
+    print(f"equations: offset sigma {notes['total_sigma_mv']:.2f} mV, tau {notes['regeneration_tau_ns']:.2f} ns "
+          f"at slow_cold, current {notes['switching_current_ua']:.2f} uA", flush=True)
+
+    # Refine with Optuna in batches
+    sampler = optuna.samplers.TPESampler(seed=arguments.seed)
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    study.enqueue_trial(start)
+    records = []
+    done = 0
+    while done < max(1, arguments.trials):
+        count = min(BATCH, max(1, arguments.trials) - done)
+        trials = [study.ask() for _ in range(count)]
+        candidates = []
+        for trial in trials:
+            candidate = {}
+            for name, (low, high) in SEARCH.items():
+                candidate[f"w_{name}"] = snap(trial.suggest_float(f"w_{name}", low, high))
+            candidates.append(candidate)
+        results = engine.evaluate(kit, corners, make_batch(kit, fingers, buffers, targets, candidates), run,
+                                  workers=arguments.workers)
+        for index, (trial, candidate) in enumerate(zip(trials, candidates)):
+            by_corner = {corner.name: results[corner.name][index] for corner in corners}
+            cost, judged = score(kit, table, targets, candidate, fingers, by_corner)
+            study.tell(trial, cost)
+            records.append({"candidate": candidate, "cost": cost, "judged": judged, "figures": by_corner})
+        done += count
+        print(f"optuna: {done} of {max(1, arguments.trials)} trials, best cost {study.best_value:.3f}", flush=True)
+
+    # Choose the cheapest feasible candidate, or the cheapest of all when none is
+    feasible = [record for record in records if record["judged"]["feasible"]]
+    chosen = min(feasible or records, key=lambda record: record["cost"])
+    if not feasible:
+        print("size: no candidate met every target; the cheapest is written and reported", flush=True)
+
+    # Write the design and report
+    path = design_path(arguments.root, kit.name, "strongarm")
+    write_design(path, kit, fingers, buffers, chosen["candidate"], run)
+    print(f"size: wrote {path}", flush=True)
+    report = [
+        "## Targets", "",
+        "| Target | Value |", "|---|---|",
+        f"| offset sigma by Pelgrom | {targets.sigma_mv:.2f} mV |",
+        f"| decision delay for {TEST_INPUT_MV:g} mV, every corner | {targets.delay_ns:g} ns |",
+        f"| mean supply current at {targets.clock_mhz:g} MHz, every corner | {targets.current_ua:g} uA |",
+        "", "## Equations", "",
+        "| Figure | Value |", "|---|---|",
+        *(f"| {name} | {value:.4g} |" for name, value in notes.items()),
+        "", "## Chosen sizes", "",
+        "| Parameter | Width per finger (um) | Fingers |", "|---|---|---|",
+        *(f"| {name} | {chosen['candidate'][f'w_{name}']:.3f} | {fingers[name]} |" for name in SEARCH),
+        "", "## Chosen candidate at each corner", "",
+        "| Corner | " + " | ".join(FIGURES) + " |", "|---" * (len(FIGURES) + 1) + "|",
+        *(f"| {corner} | " + " | ".join(f"{values[f]:.4g}" for f in FIGURES) + " |"
+          for corner, values in chosen["figures"].items()),
+        "", f"Feasible: {chosen['judged']['feasible']}. Trials: {len(records)}, feasible {len(feasible)}.",
+    ]
+    runs.finish(run, {"targets": vars(targets), "equations": notes, "fingers": fingers, "buffers": buffers,
+                      "chosen": chosen, "trials": records}, report)
+    for line in report[-(len(chosen["figures"]) + 3):]:
+        print(line)
+    return 0 if feasible else 1

@@ -1,0 +1,70 @@
+"""Command line."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .kits import KITS, KitError, get_kit
+from .netlist import BLOCKS, DesignError, design_path, render
+
+
+def command_netlist(arguments):
+    kit = get_kit(arguments.kit)
+    module = block_module(arguments.block)
+    sizes = module.read_design(design_path(arguments.root, kit.name, arguments.block))
+    text = render(kit.name, arguments.block, sizes)
+    if arguments.output:
+        Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.output).write_text(text)
+        print(f"netlist: wrote {arguments.output}")
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+def command_size(arguments):
+    get_kit(arguments.kit)
+    module = block_module(arguments.block)
+    return module.size_command(arguments)
+
+
+def block_module(name):
+    if name not in BLOCKS:
+        raise DesignError(f"unknown block {name!r}; valid blocks: {', '.join(BLOCKS)}")
+    from .blocks import strongarm
+
+    return {"strongarm": strongarm}[name]
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="ortdroopsizer", description=__doc__)
+    top.add_argument("--root", default=".", help="project folder (default: here)")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    # netlist
+    netlist = commands.add_parser("netlist", help="render a block's netlist from its design file")
+    netlist.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
+    netlist.add_argument("--block", required=True, help=f"one of {', '.join(BLOCKS)}")
+    netlist.add_argument("-o", "--output", help="file to write (default: standard output)")
+    netlist.set_defaults(handler=command_netlist)
+
+    # size
+    size = commands.add_parser("size", help="size a block from equations, then refine it on ngspice")
+    size.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
+    size.add_argument("--block", required=True, help=f"one of {', '.join(BLOCKS)}")
+    size.add_argument("--spec", default="spec/wur_supply.toml")
+    size.add_argument("--trials", type=int, default=64, help="Optuna trials, a count (default 64)")
+    size.add_argument("--seed", type=int, default=1)
+    size.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
+    size.add_argument("--corners", help="comma-separated corner names (default: every corner of the spec)")
+    size.set_defaults(handler=command_size)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (KitError, DesignError) as error:
+        print(f"ortdroopsizer: {error}", file=sys.stderr)
+        return 2

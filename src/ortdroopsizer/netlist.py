@@ -1,0 +1,53 @@
+"""Netlist rendering."""
+
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import jinja2
+
+from .kits import get_kit
+
+TEMPLATES = Path(__file__).parent / "templates"
+BLOCKS = ("strongarm",)
+
+
+class DesignError(ValueError):
+    """A design file that is missing, unreadable or incomplete."""
+
+
+def design_path(root, kit_name, block):
+    return Path(root, "design", kit_name, f"{block}.toml")
+
+
+def read_sizes(path, parts):
+    """Device parts of a design file, each with w_finger and fingers."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no such design file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from error
+    devices = data.get("device", {})
+    sizes = {}
+    for part in parts:
+        entry = devices.get(part)
+        if entry is None:
+            raise DesignError(f"{path}: no [device.{part}]")
+        width, fingers = entry.get("w_finger"), entry.get("fingers")
+        if not isinstance(width, (int, float)) or not isinstance(fingers, int) or width <= 0 or fingers < 1:
+            raise DesignError(f"{path}: [device.{part}] needs a positive w_finger and a whole number of fingers")
+        sizes[part] = SimpleNamespace(w_finger=float(width), fingers=fingers)
+    return sizes
+
+
+def render(kit_name, block, sizes):
+    """SPICE subcircuit of one block from its template."""
+    if block not in BLOCKS:
+        raise DesignError(f"unknown block {block!r}; valid blocks: {', '.join(BLOCKS)}")
+    kit = get_kit(kit_name)
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined, keep_trailing_newline=True
+    )
+    return environment.get_template(f"{block}.sp.j2").render(kit=kit, sizes=SimpleNamespace(**sizes))

@@ -1,0 +1,2 @@
+[device.tail
+w_finger = = 2

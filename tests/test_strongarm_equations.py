@@ -1,0 +1,115 @@
+"""Strong-arm equations against hand calculations."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from ortdroopsizer import devices, spec
+from ortdroopsizer.blocks import strongarm
+from ortdroopsizer.blocks.strongarm_sizing import equation_sizes, score
+from ortdroopsizer.kits import get_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_pair_width_matches_hand_calculation():
+    print("equations: pair width for 1.7 mV at A_VT 5.809 mV um")
+    # 2 x 5.809^2 / (1.7^2 x 0.35) = 67.49 / 1.0115 = 66.72 um
+    assert strongarm.pair_width_for_sigma(5.809, 1.7, 0.35) == pytest.approx(66.72, rel=0.005)
+
+
+def test_pair_sigma_matches_hand_calculation():
+    print("equations: pair sigma of 16 um x 0.35 um")
+    # sqrt(2) x 5.809 / sqrt(5.6) = 8.215 / 2.366 = 3.471 mV
+    assert strongarm.pair_sigma_mv(5.809, 16.0, 0.35) == pytest.approx(3.471, rel=0.005)
+
+
+def test_width_and_sigma_are_inverse():
+    print("equations: width and sigma inverse")
+    width = strongarm.pair_width_for_sigma(6.0, 2.5, 0.35)
+    assert strongarm.pair_sigma_mv(6.0, width, 0.35) == pytest.approx(2.5, rel=1e-9)
+
+
+def test_integration_gain_and_overdrive():
+    print("equations: overdrive and integration gain at slow_cold")
+    # 0.900 - 0.050 - 0.549 = 0.301 V, and 2 x 0.549 / 0.301 = 3.648
+    overdrive = strongarm.input_overdrive(0.900, 0.549)
+    assert overdrive == pytest.approx(0.301, abs=1e-6)
+    assert strongarm.integration_gain(0.549, overdrive) == pytest.approx(3.648, rel=0.002)
+
+
+def test_total_sigma_divides_the_latch_by_the_gain():
+    print("equations: total sigma")
+    assert strongarm.total_sigma_mv(1.7, 3.65 * math.sqrt(4 - 1.7**2), 3.65) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_switching_current_matches_hand_calculation():
+    print("equations: switching current of 100 fF at 1.05 V and 10 MHz")
+    # 100 fF x 1.05 V x 10 MHz = 1.05 uA
+    assert strongarm.switching_current_ua(100.0, 1.05, 10.0) == pytest.approx(1.05, rel=1e-6)
+
+
+def test_split_fingers():
+    print("equations: finger split")
+    assert strongarm.split_fingers(66.72, 0.42) == (9, 7.415)
+    assert strongarm.split_fingers(0.1, 0.42) == (1, 0.42)
+    assert strongarm.split_fingers(8.0, 0.42) == (1, 8.0)
+    assert strongarm.split_fingers(8.001, 0.42) == (2, 4.005)
+
+
+def test_targets_from_the_locked_rows():
+    print("equations: targets from the specification")
+    targets = strongarm.targets_from(spec.load(ROOT / "spec" / "wur_supply.toml", "sky130", ROOT))
+    assert targets.sigma_mv == pytest.approx(2.5)
+    assert targets.common_mode_v == pytest.approx(0.900)
+    assert targets.vdd_min_v == pytest.approx(0.95)
+
+
+def test_equation_sizes_meet_the_sigma_target():
+    print("equations: starting sizes on sky130")
+    kit = get_kit("sky130")
+    table = devices.read("sky130", ROOT)
+    targets = strongarm.targets_from(spec.load(ROOT / "spec" / "wur_supply.toml", "sky130", ROOT))
+    parts, notes = equation_sizes(kit, table, targets)
+    assert notes["total_sigma_mv"] == pytest.approx(targets.sigma_mv, rel=0.01)
+    count, width = parts["input"]
+    assert count * width >= notes["input_width_um"]
+    assert notes["overdrive_slow_v"] > 0.1
+
+
+def judged(delay=(1.0, 2.0), wrong=(0.01, 0.02), current=(0.5, 0.9), order=1):
+    """Figures at two corners, the second worse unless the order is reversed."""
+    corners = ["tt", "slow_cold"][::order]
+    return {
+        corner: {"delay_up_ns": delay[i], "delay_down_ns": delay[i] / 2, "wrong_v": wrong[i], "current_ua": current[i]}
+        for i, corner in enumerate(corners)
+    }
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_score_takes_the_worst_corner_in_both_orders(order):
+    print(f"equations: worst corner, order {order}")
+    kit = get_kit("sky130")
+    table = devices.read("sky130", ROOT)
+    targets = strongarm.targets_from(spec.load(ROOT / "spec" / "wur_supply.toml", "sky130", ROOT))
+    fingers = {"input": 12, "latch_n": 2, "latch_p": 2, "tail": 6, "reset": 1}
+    candidate = {"w_input": 5.56, "w_latch_n": 6.0, "w_latch_p": 6.0, "w_tail": 5.56, "w_reset": 1.0}
+    _, result = score(kit, table, targets, candidate, fingers, judged(order=order))
+    assert result["worst_delay_ns"] == 2.0
+    assert result["worst_current_ua"] == 0.9
+    assert result["worst_current_corner"] == ("slow_cold" if order == 1 else "tt")
+
+
+def test_score_marks_each_limit_just_past():
+    print("equations: limits just past")
+    kit = get_kit("sky130")
+    table = devices.read("sky130", ROOT)
+    targets = strongarm.targets_from(spec.load(ROOT / "spec" / "wur_supply.toml", "sky130", ROOT))
+    fingers = {"input": 12, "latch_n": 2, "latch_p": 2, "tail": 6, "reset": 1}
+    candidate = {"w_input": 5.56, "w_latch_n": 6.0, "w_latch_p": 6.0, "w_tail": 5.56, "w_reset": 1.0}
+    assert score(kit, table, targets, candidate, fingers, judged())[1]["feasible"]
+    for figures in (judged(delay=(1.0, 5.01)), judged(wrong=(0.01, 0.351)), judged(current=(0.5, 4.51))):
+        assert not score(kit, table, targets, candidate, fingers, figures)[1]["feasible"]
+    narrow = dict(candidate, w_input=2.0)
+    assert not score(kit, table, targets, narrow, fingers, judged())[1]["feasible"]

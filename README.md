@@ -1,0 +1,56 @@
+# ortdroopsizer
+
+ortdroopsizer is a coarse-fine, react-then-write digital low-dropout regulator that feeds the always-on wake-up receiver from a 1.0 V rail, and the Python tool that sizes, characterises and signs it off. The regulator is laid out on SKY130 first and on SG13G2 in the next release.
+
+This release holds the strong-arm comparator, carried through the whole chain: equation-first sizing refined by Optuna on batch ngspice, a Jinja2 schematic template for both kits, a Magic layout with a substrate guard ring, an offset bench, and sign-off of its DRC, LVS, extraction and offset rows. The rest of the tile is listed as open in `signoff/pending`.
+
+## What you need
+
+You need the tools of the machine on your PATH: ngspice, Magic, Netgen, KLayout, GNU Make, Python 3.11 and the `signoff` command. `signoff` is a tool that the project needs and does not ship. It judges what the project builds, and only a run whose last line is `SIGNOFF PASS` is signed off. The kits must lie under `$PDK_ROOT` (sky130A and ihp-sg13g2).
+
+## Setting up and building
+
+You set up the Python environment and build every netlist and layout of SKY130 with these two commands:
+
+```
+make setup
+make tile KIT=sky130
+```
+
+`make setup` makes `.venv` and installs the package with its test extra. `make tile` renders the schematic netlists into `build/netlist/` and draws the layouts into `build/gds/`.
+
+## Running the tests
+
+You run the unit tests with this command:
+
+```
+make test
+```
+
+## Signing off
+
+You run the whole sign-off with `signoff run signoff/dldo_sky130.toml`. Its report is written to `build/signoff/dldo_sky130/`. Rows that are not met yet are listed in `signoff/pending` with their reasons, and the run then ends in `SIGNOFF OPEN`. Only `SIGNOFF PASS` is signed off. `.ci/run` runs every step above in a fresh environment and prints the time of each step.
+
+## The sizing tool
+
+| Command | What it does |
+|---|---|
+| `ortdroopsizer size --kit K --block strongarm [--trials N] [--seed S] [--corners C]` | Sizes the block from equations, refines it with N Optuna trials over every corner, and writes `design/K/strongarm.toml` and a run folder |
+| `ortdroopsizer netlist --kit K --block strongarm [-o FILE]` | Renders the block's netlist from its design file |
+| `python -m ortdroopsizer.devices --kit K` | Extracts the device data that the equations use into `design/K/devices.toml` |
+| `python scripts/benchmark_engine.py` | Times 20 strong-arm candidates through one batch deck against 20 fresh ngspice runs |
+
+Kits are `sky130` and `ihp-sg13g2`. Any other name stops the command with an error that lists the valid names. Every run writes `run/N/` with `results.json` and `report.md`, and `run/latest` points at the newest one.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `src/ortdroopsizer/` | The package: kit table, specification, device data, engine, templates and block equations |
+| `spec/` | Operating conditions, which read their rows from the locked limits |
+| `design/KIT/` | Chosen sizes and device data, read by netlists, layouts and benches |
+| `layout/` | Magic Tcl layouts |
+| `benches/KIT/` | Sign-off benches |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `tests/` | Unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | The strong-arm datasheet and the design review table |
