@@ -17,7 +17,7 @@ BISECTION_DECK = ROOT / "benches" / "sky130" / "offset.sp"
 RAMP_DECK = ROOT / "benches" / "sky130" / "offset_ramp.sp"
 NETLIST = ROOT / "build" / "netlist" / "strongarm.spice"
 
-# Mismatch samples with trip points of both signs, well apart from zero
+# Fixed mismatch samples
 SEEDS = [11, 14]
 
 # Limits of the comparison, in mV
@@ -70,22 +70,22 @@ def check_inside_range(offset_mv):
 # Decks and runs
 
 
-def header(seed):
+def header(seed, section="tt_mm"):
     """Models, sample, temperature, supply and cell of one run."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     return [
-        f".lib {library} tt_mm",
+        f".lib {library} {section}",
         f".option seed={seed}",
         ".temp 27",
         ".param vdd=1.0",
-        f".include {NETLIST}",
+        f".include {NETLIST.name}",
     ]
 
 
-def render(deck, seed):
+def render(deck, seed, section="tt_mm"):
     """Deck text with the header after its title line."""
     title, body = deck.split("\n", 1)
-    return "\n".join([title, *header(seed), body])
+    return "\n".join([title, *header(seed, section), body])
 
 
 def centre_ramp(deck, centre_mv):
@@ -97,10 +97,14 @@ def centre_ramp(deck, centre_mv):
 
 
 def prepare_folder(folder):
-    """Run folder with the kit's ngspice start-up lines."""
+    """Run folder with the comparator netlist and the kit's ngspice start-up lines."""
     spinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "spinit")
     assert spinit.is_file(), f"kit start-up file {spinit} is missing"
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Copy the netlist once
+    # Both methods then see the same sizes, even when the sizer rewrites the build netlist meanwhile.
+    shutil.copyfile(NETLIST, folder / NETLIST.name)
 
     # Start ngspice as the kit asks
     # Its compatibility mode changes the mismatch draw of a seed, and signoff's
@@ -226,6 +230,7 @@ def test_ramp_centring_needs_its_line():
 @pytest.mark.parametrize("seed", SEEDS)
 def test_methods_agree(seed, netlist, tmp_path):
     folder = prepare_folder(tmp_path / f"seed_{seed}")
+    print(f"offset: run folder {folder}")
 
     # Search the trip point
     print(f"offset: seed {seed}, bisection")
@@ -246,17 +251,22 @@ def test_methods_agree(seed, netlist, tmp_path):
           f"difference {difference:.3f} mV")
 
 
-def test_bisection_stops_outside_its_range(netlist, tmp_path):
-    folder = prepare_folder(tmp_path / "narrow")
+@pytest.mark.parametrize("end, line, narrowed_line, message", [
+    ("low", "let low = -0.05", "let low = 0.01", "OUTP rises at the low end"),
+    ("high", "let high = 0.05", "let high = -0.01", "OUTN rises at the high end"),
+])
+def test_bisection_stops_outside_its_range(end, line, narrowed_line, message, netlist, tmp_path):
+    folder = prepare_folder(tmp_path / f"narrow_{end}")
 
-    # Move the low end above the trip point of seed 11
-    print("offset: seed 11, bisection from -10 mV")
+    # Move one end past the trip point
+    # Without mismatch the symmetric comparator trips at zero, whatever its sizes.
+    print(f"offset: nominal models, bisection with '{narrowed_line}'")
     deck = BISECTION_DECK.read_text()
-    narrowed = deck.replace("let low = -0.05\n", "let low = -0.01\n")
-    assert narrowed != deck, "the bisection deck has no 'let low = -0.05' line"
-    code, log = simulate(folder, "bisection", render(narrowed, 11))
+    narrowed = deck.replace(f"{line}\n", f"{narrowed_line}\n")
+    assert narrowed != deck, f"the bisection deck has no '{line}' line"
+    code, log = simulate(folder, "bisection", render(narrowed, 1, section="tt"))
 
     # Expect an error exit and no figure
     assert code != 0
-    assert "OUTP rises at the low end" in log
+    assert message in log
     assert "offset_mv" not in log

@@ -7,7 +7,7 @@ import pytest
 
 from ortdroopsizer import devices, spec
 from ortdroopsizer.blocks import strongarm
-from ortdroopsizer.blocks.strongarm_sizing import equation_sizes, score
+from ortdroopsizer.blocks.strongarm_sizing import equation_sizes, score, sigma_of
 from ortdroopsizer.kits import get_kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,17 +31,26 @@ def test_width_and_sigma_are_inverse():
     assert strongarm.pair_sigma_mv(6.0, width, 0.35) == pytest.approx(2.5, rel=1e-9)
 
 
-def test_integration_gain_and_overdrive():
-    print("equations: overdrive and integration gain at slow_cold")
-    # 0.900 - 0.050 - 0.549 = 0.301 V, and 2 x 0.549 / 0.301 = 3.648
-    overdrive = strongarm.input_overdrive(0.900, 0.549)
-    assert overdrive == pytest.approx(0.301, abs=1e-6)
-    assert strongarm.integration_gain(0.549, overdrive) == pytest.approx(3.648, rel=0.002)
+def test_common_source_and_tail_width():
+    print("equations: common source and tail width at slow_cold")
+    # 0.900 - 0.549 - 0.050 = 0.301 V
+    source = strongarm.common_source_v(0.900, 0.549, 0.050)
+    assert source == pytest.approx(0.301, abs=1e-6)
+
+    # 720 x 24 x 0.05^2 = 43.2 uA, over 720 x (0.404 x 0.301 - 0.301^2 / 2) = 720 x 0.07630 = 54.94 uA per um
+    assert strongarm.tail_width(720.0, 24.0, 0.05, 720.0, 0.404, 0.301) == pytest.approx(0.7863, rel=0.002)
 
 
-def test_total_sigma_divides_the_latch_by_the_gain():
-    print("equations: total sigma")
-    assert strongarm.total_sigma_mv(1.7, 3.65 * math.sqrt(4 - 1.7**2), 3.65) == pytest.approx(2.0, rel=1e-6)
+def test_latch_share_is_the_inverse_gain():
+    print("equations: latch share")
+    # 0.05 / (2 x 0.549) = 0.04554
+    assert strongarm.latch_share(0.05, 0.549) == pytest.approx(0.04554, rel=0.002)
+
+
+def test_combined_sigma_adds_in_quadrature():
+    print("equations: combined sigma")
+    assert strongarm.combined_sigma_mv(3.0, 4.0) == pytest.approx(5.0)
+    assert strongarm.combined_sigma_mv(2.0, 0.0, 0.0) == pytest.approx(2.0)
 
 
 def test_switching_current_matches_hand_calculation():
@@ -61,28 +70,30 @@ def test_split_fingers():
 def test_targets_from_the_locked_rows():
     print("equations: targets from the specification")
     targets = strongarm.targets_from(spec.load(ROOT / "spec" / "wur_supply.toml", "sky130", ROOT))
-    assert targets.sigma_mv == pytest.approx(2.5)
+    assert targets.sigma_mv == pytest.approx(3.75)
     assert targets.common_mode_v == pytest.approx(0.900)
     assert targets.vdd_min_v == pytest.approx(0.95)
 
 
-def test_equation_sizes_meet_the_sigma_target():
+def test_equation_sizes_leave_the_tail_headroom():
     print("equations: starting sizes on sky130")
     kit = get_kit("sky130")
     table = devices.read("sky130", ROOT)
     targets = strongarm.targets_from(spec.load(ROOT / "spec" / "wur_supply.toml", "sky130", ROOT))
     parts, notes = equation_sizes(kit, table, targets)
-    assert notes["total_sigma_mv"] == pytest.approx(targets.sigma_mv, rel=0.01)
     count, width = parts["input"]
     assert count * width >= notes["input_width_um"]
-    assert notes["overdrive_slow_v"] > 0.1
+    assert strongarm.pair_sigma_mv(table.nmos.avt_mv_um, count * width, kit.length_um) <= targets.sigma_mv
+    assert notes["common_source_slow_v"] > 0.1
+    assert parts["latch_n"][0] == 2
 
 
-def judged(delay=(1.0, 2.0), wrong=(0.01, 0.02), current=(0.5, 0.9), order=1):
+def judged(delay=(1.0, 2.0), wrong=(0.01, 0.02), current=(0.5, 0.9), decided=(1, 1), share=(0.2, 0.4), order=1):
     """Figures at two corners, the second worse unless the order is reversed."""
     corners = ["tt", "slow_cold"][::order]
     return {
-        corner: {"delay_up_ns": delay[i], "delay_down_ns": delay[i] / 2, "wrong_v": wrong[i], "current_ua": current[i]}
+        corner: {"delay_up_ns": delay[i], "delay_down_ns": delay[i] / 2, "wrong_v": wrong[i], "current_ua": current[i],
+                 "decided": decided[i], "sensitivity_n": share[i], "sensitivity_p": 0.05}
         for i, corner in enumerate(corners)
     }
 
@@ -99,6 +110,8 @@ def test_score_takes_the_worst_corner_in_both_orders(order):
     assert result["worst_delay_ns"] == 2.0
     assert result["worst_current_ua"] == 0.9
     assert result["worst_current_corner"] == ("slow_cold" if order == 1 else "tt")
+    assert result["worst_sigma_corner"] == ("slow_cold" if order == 1 else "tt")
+    assert result["worst_delay_corner"] == ("slow_cold" if order == 1 else "tt")
 
 
 def test_score_marks_each_limit_just_past():
@@ -109,7 +122,13 @@ def test_score_marks_each_limit_just_past():
     fingers = {"input": 12, "latch_n": 2, "latch_p": 2, "tail": 6, "reset": 1}
     candidate = {"w_input": 5.56, "w_latch_n": 6.0, "w_latch_p": 6.0, "w_tail": 5.56, "w_reset": 1.0}
     assert score(kit, table, targets, candidate, fingers, judged())[1]["feasible"]
-    for figures in (judged(delay=(1.0, 5.01)), judged(wrong=(0.01, 0.351)), judged(current=(0.5, 4.51))):
+    for figures in (judged(delay=(1.0, 5.01)), judged(wrong=(0.01, 0.351)), judged(current=(0.5, 4.51)),
+                    judged(decided=(1, 0))):
         assert not score(kit, table, targets, candidate, fingers, figures)[1]["feasible"]
-    narrow = dict(candidate, w_input=2.0)
-    assert not score(kit, table, targets, narrow, fingers, judged())[1]["feasible"]
+
+    # Find the latch share that puts sigma on the target, then step just either side of it
+    base = sigma_of(kit, table, candidate, fingers, 0.0, 0.05)
+    latch = sigma_of(kit, table, candidate, fingers, 1.0, 0.0) ** 2 - sigma_of(kit, table, candidate, fingers, 0.0, 0.0) ** 2
+    share = math.sqrt(targets.sigma_mv**2 - base**2) / math.sqrt(latch)
+    assert score(kit, table, targets, candidate, fingers, judged(share=(0.2, share * 0.99)))[1]["feasible"]
+    assert not score(kit, table, targets, candidate, fingers, judged(share=(0.2, share * 1.01)))[1]["feasible"]

@@ -1,33 +1,52 @@
 # Strong-arm comparator layout, sky130
 
-# Drawn sizes in nm, from the kit's Magic and KLayout rules
-array set rule {
-    gate_length 350
-    gap 340
-    end 315
-    break 270
-    contact 170
-    contact_margin 60
-    li_overhang 80
-    step 75
-    endcap 150
-    first_lane 320
-    lane_pitch 400
-    group_pitch 560
-    lane_width 260
-    lane_overhang 200
-    lane_spacing 140
-    via 260
-    vertical_pitch 400
-    twist_reach 500
-    twist_pin 445
-    tap 410
-    tap_contact_inset 120
-    margin 300
-    well_margin 300
-}
+# Set drawn sizes in nm
+set rule(gate_length) 350
+set rule(contact) 170
+set rule(contact_margin) 60
+set rule(li_overhang) 80
+set rule(endcap) 150
+set rule(break) 270
+set rule(lane_width) 260
+set rule(lane_spacing) 140
+set rule(via) 260
+set rule(via_overhang) 30
+set rule(tap) 410
+set rule(tap_contact_inset) 120
+set rule(margin) 300
+set rule(well_margin) 300
 
-# Ranges this script is drawn and checked for
+# Space gates for a strap between contact pads
+# A source or drain strap may pass between the poly contact pads of its two gates, so gates sit 0.34 um apart.
+set rule(gap) 340
+set rule(end) 315
+
+# Set back diffusion steps
+set rule(step) 75
+
+# Set lane pitches
+# The first lane beyond a diffusion edge keeps its poly contacts 0.235 um from p diffusion.
+set rule(first_lane) 320
+set rule(inner_lane) 200
+set rule(lane_pitch) 400
+set rule(lane_overhang) 200
+set rule(vertical_pitch) 400
+set rule(pad_reach) 170
+set rule(item_spacing) 220
+
+# Separate facing rows
+# Rows closer than 0.76 um let Magic bridge their implant and LVTN shapes into slivers that KLayout refuses.
+set rule(row_spacing) 760
+
+# Bound the lane swaps
+set rule(twist_reach) 500
+set rule(twist_pin) 445
+
+# Bound the tap distance
+set rule(arm_gap) 400
+set rule(latchup) 15000
+
+# Set the drawn size ranges
 array set range {
     width_min 420
     width_max 8000
@@ -35,15 +54,19 @@ array set range {
     fingers_max 16
 }
 
-# Nets of the p half and their mirror images in the n half
+# Map the p half onto the n half
 array set mirror {
     INP INN INN INP drain_p drain_n drain_n drain_p out_p out_n out_n out_p
     OUTP OUTN OUTN OUTP VDD VDD VSS VSS CLK CLK tail tail
 }
+array set mirror_part {
+    input_p input_n input_n input_p tail tail latch_n latch_n latch_p latch_p
+    reset reset buffer_n buffer_n buffer_p buffer_p "" ""
+}
 
 set parts {tail input_p input_n latch_n latch_p reset buffer_n buffer_p}
 
-# Port order of the schematic subcircuit
+# Follow the schematic's port order
 set port_order {CLK INP INN OUTP OUTN VDD VSS}
 
 proc um {nanometres} {
@@ -67,7 +90,7 @@ proc other_side {side} {
     return [expr {$side eq "p" ? "n" : "p"}]
 }
 
-# Read the sizes and check them against the drawn ranges
+# Read and check the sizes
 proc read_sizes {} {
     global range parts
     foreach name {SIZES GDS} {
@@ -94,7 +117,7 @@ proc read_sizes {} {
     }
 }
 
-# Chain devices outward to inward, sharing a region where the nets agree
+# Chain devices from the outside inward
 proc chain {devices} {
     set elements {}
     set last ""
@@ -102,7 +125,7 @@ proc chain {devices} {
         lassign $device part gate source drain
         set count $::fingers($part)
 
-        # Start with the end that the previous device can share, else put the source inward
+        # Share the previous end if possible
         if {$last eq $source || $last eq $drain} {
             set first $last
         } elseif {$count % 2} {
@@ -126,7 +149,7 @@ proc chain {devices} {
     return $elements
 }
 
-# Mirror a half row about a centre break, swapping p and n nets
+# Mirror a half row
 proc mirror_half {half} {
     set other {}
     foreach element [lreverse $half] {
@@ -134,13 +157,14 @@ proc mirror_half {half} {
         if {$kind eq "break"} {
             lappend other $element
         } else {
-            lappend other [list $kind $::mirror($net) $part]
+            lappend other [list $kind $::mirror($net) $::mirror_part($part)]
         }
     }
     return [concat $half [list [list break centre]] $other]
 }
 
-# Input units left to right, an odd finger at each end and drain-sharing pairs between
+# Order the input units
+# An odd finger goes to an end with its drain outward, and drain-sharing pairs fill the middle.
 proc input_units {} {
     set count(p) $::fingers(input_p)
     set count(n) $::fingers(input_n)
@@ -153,7 +177,8 @@ proc input_units {} {
         if {$head eq ""} {set head n} else {set last n}
     }
 
-    # Alternate the pairs so that the row mirrors onto itself with p and n swapped
+    # Alternate the pairs
+    # Alternating p and n pairs makes the row its own mirror image with p and n swapped.
     set units {}
     if {$head ne ""} {
         lappend units [list $head 1]
@@ -175,7 +200,7 @@ proc input_units {} {
     return $units
 }
 
-# Elements of input units, with tail regions between units
+# List the input elements
 proc unit_elements {units} {
     set elements {}
     set start 0
@@ -191,7 +216,6 @@ proc unit_elements {units} {
         if {$size == 2} {
             lappend elements $gate [list region drain_$side] $gate [list region tail]
         } else {
-            lset elements end [list region tail]
             lappend elements $gate [list region drain_$side]
         }
     }
@@ -202,15 +226,14 @@ proc input_gate {side} {
     return [expr {$side eq "p" ? "INP" : "INN"}]
 }
 
-# Input row split at a tail region, mirrored when both sides have equal fingers
+# Build the input row
 proc input_row {} {
-    global rule
     set units [input_units]
     if {$::fingers(input_p) == $::fingers(input_n)} {
         return [mirror_half [unit_elements [lrange $units 0 [expr {[llength $units] / 2 - 1}]]]]
     }
 
-    # Split an unequal pair at the inner tail region nearest its middle
+    # Split an unequal pair near its middle
     set elements [unit_elements $units]
     set total [expr {[llength $elements] - 1}]
     set best ""
@@ -224,7 +247,7 @@ proc input_row {} {
     return [concat [lrange $elements 0 $best] [list [list break centre]] [lrange $elements $best end]]
 }
 
-# Place elements from left to right with the centre break, or the row's middle, at x = 0
+# Place a row about x = 0
 proc place {elements} {
     global rule
     set placed {}
@@ -264,14 +287,14 @@ proc place {elements} {
     return $result
 }
 
-# Give gates their channel span and regions their diffusion, contacts and side
+# Shape the gates and regions
 proc fill_row {name polarity elements gate_side sides} {
     global rule
     set count [llength $elements]
     set low 0
     set high 0
 
-    # Centre each channel on the row line
+    # Centre the channels
     for {set index 0} {$index < $count} {incr index} {
         set element [lindex $elements $index]
         if {[dict get $element kind] eq "gate"} {
@@ -286,7 +309,7 @@ proc fill_row {name polarity elements gate_side sides} {
         }
     }
 
-    # Shape each region between its neighbouring gates
+    # Fit regions to their gates
     for {set index 0} {$index < $count} {incr index} {
         set element [lindex $elements $index]
         if {[dict get $element kind] ne "region"} {
@@ -304,7 +327,7 @@ proc fill_row {name polarity elements gate_side sides} {
             set narrow_high [expr {min([dict get $left high], [dict get $right high])}]
             lappend shapes [list $x0 $narrow_low $x1 $narrow_high]
 
-            # Step a wider neighbour's diffusion clear of the narrower gate's poly
+            # Step clear of narrower poly
             if {[dict get $left high] - [dict get $left low] > $narrow_high - $narrow_low} {
                 lappend shapes [list $x0 [dict get $left low] [expr {$x1 - $rule(step)}] [dict get $left high]]
             }
@@ -334,11 +357,11 @@ proc fill_row {name polarity elements gate_side sides} {
         dict set element side [dict get $sides $net]
         lset elements $index $element
     }
-    return [dict create name $name polarity $polarity elements $elements low $low high $high \
+    return [dict create name $name polarity $polarity gate_side $gate_side elements $elements low $low high $high \
         x0 [dict get [lindex $elements 0] x0] x1 [dict get [lindex $elements end] x1]]
 }
 
-# Pins of one side of a row, as net and x
+# List the pins of a side
 proc pins {row side} {
     set result {}
     foreach element [dict get $row elements] {
@@ -365,48 +388,52 @@ proc span {net xs} {
         [expr {[tcl::mathfunc::max {*}$xs] + $rule(lane_overhang)}]]
 }
 
-# Segments of a net on a lane, out to its verticals or to the ring, split at the centre if asked
-proc net_segments {net pins split} {
+# Span a net on one lane
+# A split net breaks at the centre and a ring net runs out to the ring on either side.
+proc net_segments {net pins mode} {
     global rule vertical ring
     set xs [pin_xs $pins $net]
-    if {$net eq "VSS"} {
-        set result {}
-        foreach x $xs {
-            if {$x < 0} {lappend left $x} else {lappend right $x}
-        }
-        if {[info exists left]} {
-            lappend result [list $net [expr {-$ring(outer)}] [expr {[tcl::mathfunc::max {*}$left] + $rule(lane_overhang)}]]
-        }
-        if {[info exists right]} {
-            lappend result [list $net [expr {[tcl::mathfunc::min {*}$right] - $rule(lane_overhang)}] $ring(outer)]
-        }
-        return $result
+    if {[info exists vertical($net)]} {
+        set xs [concat $xs $vertical($net)]
     }
-    if {![info exists vertical($net)]} {
-        return [expr {$xs eq "" ? {} : [list [span $net $xs]]}]
+    if {$xs eq ""} {
+        return {}
     }
-
-    # Split a net with a vertical on either side at the centre, where the halves allow it
-    set xs [concat $xs $vertical($net)]
     set left {}
     set right {}
     foreach x $xs {
         if {$x < 0} {lappend left $x} else {lappend right $x}
     }
-    if {$split && $left ne "" && $right ne ""} {
-        set halves [list [span $net $left] [span $net $right]]
-        if {[lindex $halves 1 1] - [lindex $halves 0 2] >= $rule(lane_spacing)} {
-            return $halves
+    set result {}
+    switch $mode {
+        ring {
+            if {$left ne ""} {
+                lappend result [list $net -$ring(outer) [lindex [span $net $left] 2]]
+            }
+            if {$right ne ""} {
+                lappend result [list $net [lindex [span $net $right] 1] $ring(outer)]
+            }
+            return $result
+        }
+        split {
+            if {$left ne "" && $right ne ""} {
+                set result [list [span $net $left] [span $net $right]]
+                if {[lindex $result 1 1] - [lindex $result 0 2] >= $rule(lane_spacing)} {
+                    return $result
+                }
+            }
         }
     }
     return [list [span $net $xs]]
 }
 
-# Two lanes whose nets swap at the centre, so that each half mirrors the other
+# Twist two lanes at the centre
+# The p and n nets swap lanes at x = 0, so that each runs half its length on either lane and both sides see the same parasitics.
 proc twist_lanes {pins left_a left_b bridge} {
     global rule vertical
     set reach $rule(twist_reach)
     set bar [expr {$rule(lane_width) / 2}]
+    set overhang $rule(lane_overhang)
     foreach net [list $left_a $left_b] {
         set xs [pin_xs $pins $net]
         foreach x $xs {
@@ -423,18 +450,16 @@ proc twist_lanes {pins left_a left_b bridge} {
             if {$x < 0} {lappend left $x} else {lappend right $x}
         }
 
-        # End the bridged net at its vias and carry the other through the centre bar
+        # End the bridged net at its vias
         if {$net eq $bridge} {
-            set part(left,$net) [span $net [concat $left [expr {-$reach}]]]
-            lset part(left,$net) 2 [expr {-$reach + $rule(lane_overhang)}]
-            set part(right,$net) [span $net [concat $right $reach]]
-            lset part(right,$net) 1 [expr {$reach - $rule(lane_overhang)}]
+            set outer $reach
+            set stop [expr {$reach - $overhang}]
         } else {
-            set part(left,$net) [span $net [concat $left [expr {-$bar - $rule(lane_overhang)}]]]
-            lset part(left,$net) 2 $bar
-            set part(right,$net) [span $net [concat $right [expr {$bar + $rule(lane_overhang)}]]]
-            lset part(right,$net) 1 [expr {-$bar}]
+            set outer [expr {$bar + $overhang}]
+            set stop [expr {-$bar}]
         }
+        set part(left,$net) [list $net [expr {[tcl::mathfunc::min -$outer {*}$left] - $overhang}] [expr {-$stop}]]
+        set part(right,$net) [list $net $stop [expr {[tcl::mathfunc::max $outer {*}$right] + $overhang}]]
     }
     return [list [list $part(left,$left_a) $part(right,$left_b)] [list $part(left,$left_b) $part(right,$left_a)]]
 }
@@ -451,18 +476,19 @@ proc check_lane {segments} {
     }
 }
 
-# Lanes of one side of a row from lane specifications, nearest the row first
+# Plan the lanes of a side
 proc lane_plan {row side specs} {
     set pins [pins $row $side]
     set lanes {}
     set twists {}
     set planned {}
     foreach spec $specs {
-        if {[lindex $spec 0] in {lane split}} {
+        set mode [lindex $spec 0]
+        if {$mode in {lane split ring}} {
             set segments {}
             foreach net [lrange $spec 1 end] {
                 lappend planned $net
-                set segments [concat $segments [net_segments $net $pins [expr {[lindex $spec 0] eq "split"}]]]
+                set segments [concat $segments [net_segments $net $pins $mode]]
             }
             check_lane $segments
             lappend lanes $segments
@@ -481,17 +507,31 @@ proc lane_plan {row side specs} {
     return [dict create lanes $lanes twists $twists]
 }
 
-# Lane heights above a row edge or below it, nearest first
-proc lane_heights {edge direction count} {
+# Set the lane heights
+# The first lanes of a side without gates run over the diffusion and the rest beyond its edge.
+proc lane_heights {edge direction count inside} {
     global rule
     set result {}
     for {set lane 0} {$lane < $count} {incr lane} {
-        lappend result [expr {$edge + $direction * ($rule(first_lane) + $lane * $rule(lane_pitch))}]
+        if {$lane < $inside} {
+            lappend result [expr {$edge - $direction * ($rule(inner_lane) + $lane * $rule(lane_pitch))}]
+        } else {
+            lappend result [expr {$edge + $direction * ($rule(first_lane) + ($lane - $inside) * $rule(lane_pitch))}]
+        }
     }
     return $result
 }
 
-# Height of the lane that carries a net at x
+# Measure a side's reach
+proc side_reach {count inside} {
+    global rule
+    if {$count > $inside} {
+        return [expr {$rule(first_lane) + ($count - $inside - 1) * $rule(lane_pitch) + $rule(pad_reach)}]
+    }
+    return $rule(endcap)
+}
+
+# Find a pin's lane
 proc lane_at {lanes heights net x} {
     for {set lane 0} {$lane < [llength $lanes]} {incr lane} {
         foreach segment [lindex $lanes $lane] {
@@ -504,7 +544,7 @@ proc lane_at {lanes heights net x} {
     error "no lane for $net at x = $x nm"
 }
 
-# Draw the diffusion, gates, contacts and straps of a row
+# Draw a row
 proc draw_row {row centre up down rails} {
     global rule
     if {[dict get $row polarity] eq "n"} {
@@ -525,7 +565,7 @@ proc draw_row {row centre up down rails} {
             set lane_y [lane_at {*}[set $side] $net $x]
         }
 
-        # Run a gate's poly to a contact on its lane
+        # Contact the gate on its lane
         if {$kind eq "gate"} {
             set x0 [dict get $element x0]
             set x1 [dict get $element x1]
@@ -546,7 +586,7 @@ proc draw_row {row centre up down rails} {
             continue
         }
 
-        # Paint a region, its contact column and the strap to its lane or rail
+        # Strap the region to its lane
         foreach shape [dict get $element shapes] {
             lassign $shape x0 y0 x1 y1
             rect $diffusion $x0 [expr {$centre + $y0}] $x1 [expr {$centre + $y1}]
@@ -557,12 +597,9 @@ proc draw_row {row centre up down rails} {
         set strap_low [expr {$contact_low - $rule(li_overhang)}]
         set strap_high [expr {$contact_high + $rule(li_overhang)}]
         switch $side {
-            up {
-                set strap_high [expr {$lane_y + $half}]
-                square viali $x $lane_y $half
-            }
-            down {
-                set strap_low [expr {$lane_y - $half}]
+            up - down {
+                set strap_low [expr {min($strap_low, $lane_y - $half)}]
+                set strap_high [expr {max($strap_high, $lane_y + $half)}]
                 square viali $x $lane_y $half
             }
             ring {
@@ -576,7 +613,7 @@ proc draw_row {row centre up down rails} {
     }
 }
 
-# Draw the metal1 lanes of a group and their vias to the verticals
+# Draw the lanes of a side
 proc draw_lanes {plan heights} {
     global rule vertical via_heights
     set lanes [dict get $plan lanes]
@@ -598,7 +635,8 @@ proc draw_lanes {plan heights} {
         }
     }
 
-    # Swap twisted nets, one on a metal1 bar and the other over it on metal2
+    # Cross the twisted nets
+    # One net steps across on a metal1 bar at x = 0 and the other bridges over it on metal2.
     foreach twist [dict get $plan twists] {
         lassign $twist lane left_a left_b bridge
         set near [lindex $heights $lane]
@@ -606,8 +644,8 @@ proc draw_lanes {plan heights} {
         set middle [expr {($near + $far) / 2}]
         set reach $rule(twist_reach)
         set via [expr {$rule(via) / 2}]
-        set extend [expr {$via + 30}]
-        rect metal1 -$half [expr {$near - $half}] $half [expr {$far + $half}]
+        set extend [expr {$via + $rule(via_overhang)}]
+        rect metal1 -$half [expr {min($near, $far) - $half}] $half [expr {max($near, $far) + $half}]
         if {$bridge eq $left_a} {
             lassign [list $near $far] left_y right_y
         } else {
@@ -636,7 +674,7 @@ proc build_cell {} {
 
     read_sizes
 
-    # Build the four rows, the tail at the bottom and the PMOS row at the top
+    # Build the four rows
     set rows(tail) [fill_row tail n [place [chain {{tail CLK VSS tail}}]] down {VSS ring tail up}]
     set rows(input) [fill_row input n [place [input_row]] down {tail down drain_p up drain_n up}]
     set rows(latch) [fill_row latch n [place [mirror_half [chain {
@@ -646,30 +684,37 @@ proc build_cell {} {
         {buffer_p out_n VDD OUTP} {reset CLK VDD drain_p} {reset CLK VDD out_n} {latch_p out_p VDD out_n}
     }]]] down {VDD rail out_n up out_p up drain_p up drain_n up OUTP up OUTN up}]
 
-    # Place the verticals in side channels outside the widest row
-    set widest 0
-    foreach name {tail input latch pmos} {
-        set widest [expr {max($widest, -[dict get $rows($name) x0], [dict get $rows($name) x1])}]
-    }
-    set channel [expr {$widest + $rule(margin) + $rule(via) / 2}]
+    # Place the verticals
     array unset vertical
+    set first [expr {$rule(twist_reach) + $rule(via) + $rule(lane_spacing)}]
     set index 0
     foreach net {out_n drain_p OUTP CLK} {
-        set x [expr {$channel + $index * $rule(vertical_pitch)}]
+        set x [expr {$first + $index * $rule(vertical_pitch)}]
         lappend vertical($net) [expr {-$x}]
         lappend vertical($mirror($net)) $x
         incr index
     }
     set vertical(CLK) [lsort -integer -unique $vertical(CLK)]
+
+    # Size the ring
     set ring(inner) [expr {$x + $rule(lane_overhang) + $rule(margin)}]
+    foreach name {tail input latch pmos} {
+        set reach [expr {max(-[dict get $rows($name) x0], [dict get $rows($name) x1])}]
+        if {$name eq "pmos"} {
+            set reach [expr {$reach + $rule(well_margin) + $rule(margin)}]
+        } else {
+            set reach [expr {$reach + $rule(arm_gap) + $rule(tap)}]
+        }
+        set ring(inner) [expr {max($ring(inner), $reach)}]
+    }
     set ring(outer) [expr {$ring(inner) + $rule(tap)}]
 
-    # Plan the lanes of every side of every row, nearest the row first
+    # Plan every side
     set plan(tail,down) [lane_plan $rows(tail) down {{lane CLK}}]
     set plan(tail,up) [lane_plan $rows(tail) up {{lane tail}}]
     set plan(input,down) [lane_plan $rows(input) down {{twist INP INN INN} {lane tail}}]
     set plan(input,up) [lane_plan $rows(input) up {{twist drain_p drain_n drain_p}}]
-    set plan(latch,down) [lane_plan $rows(latch) down {{lane drain_p drain_n} {lane VSS}}]
+    set plan(latch,down) [lane_plan $rows(latch) down {{lane drain_p drain_n} {ring VSS}}]
     set plan(latch,up) [lane_plan $rows(latch) up {{twist out_n out_p out_n} {lane OUTP OUTN}}]
     set plan(pmos,down) [lane_plan $rows(pmos) down {{split CLK} {twist out_p out_n out_p}}]
     set plan(pmos,up) [lane_plan $rows(pmos) up {{lane out_n out_p} {lane drain_p drain_n} {lane OUTP OUTN}}]
@@ -677,7 +722,7 @@ proc build_cell {} {
         set count($group) [llength [dict get $plan($group) lanes]]
     }
 
-    # Run both tail lanes over the span of either, to be joined by a plate
+    # Join the tail lanes
     set below [lindex [dict get $plan(tail,up) lanes] end 0]
     set above [lindex [dict get $plan(input,down) lanes] end 0]
     set plate [list tail [expr {min([lindex $below 1], [lindex $above 1])}] \
@@ -688,26 +733,37 @@ proc build_cell {} {
         dict set plan($group) lanes $lanes
     }
 
-    # Stack rows and lanes from the bottom ring upward
-    set ring_bottom 0
-    set floor [expr {$ring_bottom + $rule(tap) + $rule(margin) + $rule(contact)}]
-    set edge [expr {$floor + $rule(first_lane) + ($count(tail,down) - 1) * $rule(lane_pitch)}]
-    set centre(tail) [expr {$edge - [dict get $rows(tail) low]}]
-    set heights(tail,down) [lane_heights $edge -1 $count(tail,down)]
+    # Count the lanes over diffusion
+    foreach name {tail input latch pmos} {
+        set height [expr {[dict get $rows($name) high] - [dict get $rows($name) low]}]
+        set fit [expr {$height < 2 * $rule(inner_lane) ? 0 : ($height - 2 * $rule(inner_lane)) / $rule(lane_pitch) + 1}]
+        foreach side {up down} {
+            if {$side eq [dict get $rows($name) gate_side]} {
+                set inside($name,$side) 0
+            } else {
+                set inside($name,$side) [expr {min($fit, $count($name,$side))}]
+            }
+            set beyond($name,$side) [side_reach $count($name,$side) $inside($name,$side)]
+        }
+    }
 
+    # Stack the rows upward
+    set ring_bottom 0
+    set edge [expr {$ring_bottom + $rule(tap) + $rule(margin) + $beyond(tail,down)}]
+    set centre(tail) [expr {$edge - [dict get $rows(tail) low]}]
+    set heights(tail,down) [lane_heights $edge -1 $count(tail,down) $inside(tail,down)]
     foreach {below above} {tail input input latch latch pmos} {
         set edge [expr {$centre($below) + [dict get $rows($below) high]}]
-        set heights($below,up) [lane_heights $edge 1 $count($below,up)]
-        set top [lindex $heights($below,up) end]
-        set edge [expr {$top + $rule(group_pitch) + ($count($above,down) - 1) * $rule(lane_pitch) + $rule(first_lane)}]
+        set heights($below,up) [lane_heights $edge 1 $count($below,up) $inside($below,up)]
+        set edge [expr {$edge + max($beyond($below,up) + $rule(item_spacing) + $beyond($above,down), $rule(row_spacing))}]
         set centre($above) [expr {$edge - [dict get $rows($above) low]}]
-        set heights($above,down) [lane_heights $edge -1 $count($above,down)]
+        set heights($above,down) [lane_heights $edge -1 $count($above,down) $inside($above,down)]
     }
     set edge [expr {$centre(pmos) + [dict get $rows(pmos) high]}]
-    set heights(pmos,up) [lane_heights $edge 1 $count(pmos,up)]
+    set heights(pmos,up) [lane_heights $edge 1 $count(pmos,up) $inside(pmos,up)]
 
-    # Place the n tap above the last lane and the ring above the well
-    set tap_low [expr {[lindex $heights(pmos,up) end] + $rule(lane_width) / 2 + $rule(margin)}]
+    # Place the tap and ring
+    set tap_low [expr {$edge + $beyond(pmos,up) + $rule(item_spacing)}]
     set tap_high [expr {$tap_low + $rule(tap)}]
     set well_top [expr {$tap_high + $rule(well_margin)}]
     set well_bottom [expr {$centre(pmos) + [dict get $rows(pmos) low] - $rule(well_margin)}]
@@ -715,7 +771,7 @@ proc build_cell {} {
     set ring_high [expr {$ring_top + $rule(tap)}]
     set rails [dict create ring [expr {$ring_bottom + $rule(tap) / 2}] tap [expr {($tap_low + $tap_high) / 2}]]
 
-    # Start from an empty cell
+    # Start an empty cell
     load strongarm -silent
     drc off
     box values [um -$ring(outer)] [um $ring_bottom] [um $ring(outer)] [um $ring_high]
@@ -723,7 +779,7 @@ proc build_cell {} {
     delete
     erase *
 
-    # Draw the rows, their lanes, the tail plate and the verticals
+    # Draw rows, lanes and verticals
     foreach name {tail input latch pmos} {
         draw_row $rows($name) $centre($name) [list [dict get $plan($name,up) lanes] $heights($name,up)] \
             [list [dict get $plan($name,down) lanes] $heights($name,down)] $rails
@@ -744,7 +800,7 @@ proc build_cell {} {
             [expr {$x + $half}] [expr {$high + $rule(lane_overhang)}]
     }
 
-    # Draw the n well with its tap rail to VDD
+    # Draw the well and tap
     set x0 [dict get $rows(pmos) x0]
     set x1 [dict get $rows(pmos) x1]
     set inset $rule(tap_contact_inset)
@@ -756,7 +812,7 @@ proc build_cell {} {
     rect nsubdiffcont [expr {$x0 + $inset}] [expr {$tap_low + $inset}] [expr {$x1 - $inset}] [expr {$tap_high - $inset}]
     rect viali [expr {$x0 + $inset}] [expr {$tap_low + $inset}] [expr {$x1 - $inset}] [expr {$tap_high - $inset}]
 
-    # Draw the closed substrate ring on tap, li and metal1
+    # Draw the substrate ring
     set sides [list \
         [list -$ring(outer) $ring_bottom $ring(outer) [expr {$ring_bottom + $rule(tap)}]] \
         [list -$ring(outer) $ring_top $ring(outer) $ring_high] \
@@ -774,14 +830,35 @@ proc build_cell {} {
         rect viali [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
     }
 
-    # Label the ports in the schematic's order
+    # Tap both ends of NMOS rows
+    # The ring reaches in to both ends of every NMOS row, which keeps wide rows within the latch-up distance.
+    foreach name {tail input latch} {
+        set low [expr {$centre($name) + [dict get $rows($name) low]}]
+        set high [expr {$centre($name) + [dict get $rows($name) high]}]
+        set x0 [expr {[dict get $rows($name) x0] - $rule(arm_gap)}]
+        set x1 [expr {[dict get $rows($name) x1] + $rule(arm_gap)}]
+        if {max(-$x0, $x1) >= $rule(latchup)} {
+            error "row $name reaches [expr {max(-$x0, $x1) / 1000.0}] um from its substrate tap, at or over the\
+                [expr {$rule(latchup) / 1000.0}] um latch-up limit; use fewer fingers"
+        }
+        foreach arm [list [list -$ring(outer) $x0 [expr {$x0 - $rule(tap)}]] [list $x1 $ring(outer) $x1]] {
+            lassign $arm left right column
+            rect psubdiff $left $low $right $high
+            rect locali $left $low $right $high
+            rect psubdiffcont [expr {$column + $inset}] [expr {$low + $inset}] \
+                [expr {$column + $rule(tap) - $inset}] [expr {$high - $inset}]
+        }
+    }
+
+    # Label the ports
     set x [lindex $vertical(CLK) 0]
     label_port CLK metal2 $x [tcl::mathfunc::min {*}$via_heights(CLK,$x)]
     set lanes [dict get $plan(input,down) lanes]
     foreach net {INP INN} {
-        for {set lane 0} {$lane < [llength $lanes]} {incr lane} {
+        set place ""
+        for {set lane 0} {$lane < [llength $lanes] && $place eq ""} {incr lane} {
             foreach segment [lindex $lanes $lane] {
-                if {[lindex $segment 0] eq $net} {
+                if {[lindex $segment 0] eq $net && $place eq ""} {
                     set place [list [expr {[lindex $segment 1] + 100}] [lindex $heights(input,down) $lane]]
                 }
             }
@@ -795,7 +872,7 @@ proc build_cell {} {
     label_port VDD metal1 0 $tap_rail
     label_port VSS metal1 0 [dict get $rails ring]
 
-    # Write the GDS and report the outline
+    # Write the GDS
     gds write $::env(GDS)
     set width [expr {2 * $ring(outer) / 1000.0}]
     set height [expr {($ring_high - $ring_bottom) / 1000.0}]

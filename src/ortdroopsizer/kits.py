@@ -62,6 +62,7 @@ SKY130 = Kit(
     min_width_um=0.42,
     corners={p: [f".lib {SKY130_LIB} {p}"] for p in ("tt", "ss", "ff", "sf", "fs")},
     mismatch={p: [f".lib {SKY130_LIB} {p}_mm"] for p in ("tt", "ss", "ff", "sf", "fs")},
+    spiceinit=("set ngbehavior=hsa",),
     pdk_folder="sky130A",
 )
 

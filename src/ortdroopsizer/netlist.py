@@ -42,12 +42,16 @@ def read_sizes(path, parts):
     return sizes
 
 
-def render(kit_name, block, sizes):
-    """SPICE subcircuit of one block from its template."""
+def render(kit_name, block, sizes, probe=False):
+    """SPICE subcircuit of one block from its template.
+
+    probe adds the sources that the sizing benches use to shift single gates. A netlist with
+    probes is never signed off.
+    """
     if block not in BLOCKS:
         raise DesignError(f"unknown block {block!r}; valid blocks: {', '.join(BLOCKS)}")
     kit = get_kit(kit_name)
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined, keep_trailing_newline=True
     )
-    return environment.get_template(f"{block}.sp.j2").render(kit=kit, sizes=SimpleNamespace(**sizes))
+    return environment.get_template(f"{block}.sp.j2").render(kit=kit, sizes=SimpleNamespace(**sizes), probe=probe)

@@ -12,8 +12,13 @@ PARTS = ("tail", "input_p", "input_n", "latch_n", "latch_p", "reset", "buffer_n"
 # Share of the offset budget given to the input pair, as a fraction of sigma
 INPUT_SHARE = 0.8
 
-# Share of the spread row that mean plus 3 sigma may take
-SPREAD_SHARE = 0.5
+# Share of the spread row that 3 sigma may take at any corner, the rest kept for layout offset.
+# Two thirds was tried in runs 9 and 10, and no candidate that decides within 5 ns at slow_cold
+# came below 3.6 mV there.
+SPREAD_SHARE = 0.75
+
+# Overdrive of the input pair, in moderate inversion where gm/I is near its largest
+INPUT_OVERDRIVE_V = 0.05
 
 # Largest finger, so that the input pair fits in eight fingers a side
 MAX_FINGER_UM = 8.0
@@ -39,8 +44,7 @@ def targets_from(spec):
     sigma_row = rows["offset_sigma"].maximum
     spread_row = min(abs(rows["offset_spread"].minimum), rows["offset_spread"].maximum)
 
-    # Keep 3 sigma within 7.5 mV, half of the spread row. A tighter pair was tried and needed ten
-    # or more input fingers and about 3 uA at 10 MHz for each comparator.
+    # Keep 3 sigma within 11.25 mV at every corner, three quarters of the spread row.
     #
     # Allow 4.5 uA of mean current at the worst corner. At fast_hot the off pfet_01v8_lvt devices
     # leak about 2 uA whatever the sizes, so the plan's 0.5 uA per comparator cannot be met at
@@ -67,19 +71,29 @@ def pair_width_for_sigma(avt_mv_um, sigma_mv, length_um):
     return 2 * avt_mv_um**2 / (sigma_mv**2 * length_um)
 
 
-def integration_gain(vth_v, overdrive_v):
-    """Gain of the input pair while the drains fall by one threshold, in square law."""
-    return 2 * vth_v / overdrive_v
+def common_source_v(common_mode_v, vth_v, overdrive_v):
+    """Voltage of the input pair's common source, which the tail must hold up."""
+    return common_mode_v - vth_v - overdrive_v
 
 
-def input_overdrive(common_mode_v, vth_v, tail_drop_v=0.05):
-    """Overdrive of the input pair at the start of evaluation, with the tail switch in triode."""
-    return common_mode_v - tail_drop_v - vth_v
+def tail_width(beta_input, input_width_um, overdrive_v, beta_tail, gate_drive_v, drain_v):
+    """Tail width, in triode, that carries the pair's current at this overdrive, in square law."""
+    current = beta_input * input_width_um * overdrive_v**2
+    return current / (beta_tail * (gate_drive_v * drain_v - drain_v**2 / 2))
 
 
-def total_sigma_mv(input_sigma_mv, latch_sigma_mv, gain):
-    """Input-referred offset sigma of the input pair and the NMOS latch pair."""
-    return math.hypot(input_sigma_mv, latch_sigma_mv / gain)
+def latch_share(overdrive_v, vth_v):
+    """Input-referred share of a latch pair's offset, the inverse of the integration gain.
+
+    The drains must fall by about one threshold before the latch turns on, so the input pair
+    gains 2 x VTH / VOV meanwhile, in square law.
+    """
+    return overdrive_v / (2 * vth_v)
+
+
+def combined_sigma_mv(*terms):
+    """Input-referred offset sigma of independent terms."""
+    return math.sqrt(sum(term**2 for term in terms))
 
 
 def split_fingers(total_um, minimum_um, largest_um=MAX_FINGER_UM):

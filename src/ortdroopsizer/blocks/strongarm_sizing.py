@@ -22,6 +22,12 @@ WRONG_LEVEL_V = 0.35
 # Overdrive of the latch pairs at the start of regeneration
 LATCH_OVERDRIVE_V = 0.2
 
+# Fingers of the NMOS latch, so that Optuna can reach twice the largest finger
+LATCH_FINGERS = 2
+
+# Fingers on each side of the input pair, which the layout places in one row
+INPUT_FINGERS = 8
+
 # Optuna candidates evaluated in one deck per corner
 BATCH = 16
 
@@ -34,61 +40,63 @@ SEARCH = {
     "reset": (0.42, 2.0),
 }
 
-FIGURES = ["delay_up_ns", "delay_down_ns", "wrong_v", "current_ua"]
+FIGURES = ["delay_up_ns", "delay_down_ns", "wrong_v", "current_ua", "decided", "sensitivity_n", "sensitivity_p"]
 
 
 def equation_sizes(kit, table, targets):
     """Starting sizes and the figures behind them."""
     length = kit.length_um
-    nmos = table.device("n")
+    nmos, pmos = table.device("n"), table.device("p")
     slow = nmos.corner("slow_cold")
 
     # Size the input pair for its share of the offset
     input_sigma = equations.INPUT_SHARE * targets.sigma_mv
     input_width = equations.pair_width_for_sigma(nmos.avt_mv_um, input_sigma, length)
 
-    # Check headroom at the slow corner
-    overdrive = equations.input_overdrive(targets.common_mode_v, slow.vt_sat_v)
-    if overdrive < 0.1:
-        raise ValueError(f"input pair has {overdrive * 1000:.0f} mV of overdrive at slow_cold, below 100 mV")
+    # Check headroom of the tail at the slow corner
+    overdrive = equations.INPUT_OVERDRIVE_V
+    source = equations.common_source_v(targets.common_mode_v, slow.vt_sat_v, overdrive)
+    if source < 0.1:
+        raise ValueError(f"the tail has {source * 1000:.0f} mV across it at slow_cold, below 100 mV")
 
-    # Size the NMOS latch for the rest, divided by the integration gain
-    gain = equations.integration_gain(slow.vt_sat_v, overdrive)
-    latch_sigma = math.sqrt(targets.sigma_mv**2 - input_sigma**2) * gain
-    latch_width = max(1.0, equations.pair_width_for_sigma(nmos.avt_mv_um, latch_sigma, length))
+    # Size the tail for that overdrive, in triode with its gate at the supply
+    tail = equations.tail_width(slow.beta_ua_per_v2_um, input_width, overdrive, slow.beta_ua_per_v2_um,
+                                targets.vdd_min_v - slow.vt_v, source)
+
+    # Size the NMOS latch for the rest of the budget, divided by the integration gain
+    share = equations.latch_share(overdrive, slow.vt_sat_v)
+    latch_sigma = math.sqrt(targets.sigma_mv**2 - input_sigma**2) / share
+    latch_width = max(LATCH_FINGERS * kit.min_width_um,
+                      equations.pair_width_for_sigma(nmos.avt_mv_um, latch_sigma, length))
+
+    # Give the input pair a full row of fingers, so that Optuna can trade it against the latch
+    input_fingers = INPUT_FINGERS
 
     # Scale the remaining devices from the pair
-    widths = {
-        "input": input_width,
-        "latch_n": latch_width,
-        "latch_p": latch_width,
-        "tail": input_width / 2,
-        "reset": 1.0,
+    parts = {
+        "input": (input_fingers, equations.split_fingers(input_width / input_fingers, kit.min_width_um)[1]),
+        "latch_n": (LATCH_FINGERS, equations.split_fingers(latch_width / LATCH_FINGERS, kit.min_width_um)[1]),
+        "latch_p": equations.split_fingers(latch_width / 2, kit.min_width_um),
+        "tail": equations.split_fingers(tail, kit.min_width_um),
+        "reset": (1, 1.0),
+        "buffer_n": (1, 1.0),
+        "buffer_p": (1, 2.0),
     }
-    parts = {}
-    for name, total in widths.items():
-        parts[name] = equations.split_fingers(total, kit.min_width_um)
-    parts["buffer_n"] = (1, 1.0)
-    parts["buffer_p"] = (1, 2.0)
 
     # Estimate speed and current
     cox = nmos.cgg_on_ff_per_um2
-    out_load = cox * length * (2 * latch_width + 3.0) + OUTPUT_LOAD_FF
-    pmos_slow = table.device("p").corner("slow_cold")
-    gm = (slow.beta_ua_per_v2_um + pmos_slow.beta_ua_per_v2_um) * latch_width * LATCH_OVERDRIVE_V
-    switched = 2 * out_load + 2 * cox * length * latch_width + cox * length * widths["tail"]
+    out_load = cox * length * (1.5 * latch_width + 3.0) + OUTPUT_LOAD_FF
+    pmos_slow = pmos.corner("slow_cold")
+    gm = (slow.beta_ua_per_v2_um + pmos_slow.beta_ua_per_v2_um / 2) * latch_width * LATCH_OVERDRIVE_V
+    switched = 2 * out_load + 2 * cox * length * latch_width
     notes = {
         "input_sigma_mv": input_sigma,
         "input_width_um": input_width,
-        "overdrive_slow_v": overdrive,
-        "integration_gain": gain,
+        "common_source_slow_v": source,
+        "tail_width_um": tail,
+        "latch_share": share,
         "latch_sigma_mv": latch_sigma,
         "latch_width_um": latch_width,
-        "total_sigma_mv": equations.total_sigma_mv(
-            equations.pair_sigma_mv(nmos.avt_mv_um, input_width, length),
-            equations.pair_sigma_mv(nmos.avt_mv_um, latch_width, length),
-            gain,
-        ),
         "output_load_ff": out_load,
         "latch_gm_us": gm,
         "regeneration_tau_ns": equations.regeneration_tau_ns(out_load, gm),
@@ -98,18 +106,14 @@ def equation_sizes(kit, table, targets):
     return parts, notes
 
 
-def sigma_of(kit, table, targets, candidate, fingers):
-    """Offset sigma of a candidate by the equations."""
-    nmos = table.device("n")
-    slow = nmos.corner("slow_cold")
-    overdrive = equations.input_overdrive(targets.common_mode_v, slow.vt_sat_v)
-    gain = equations.integration_gain(slow.vt_sat_v, overdrive)
-    input_width = candidate["w_input"] * fingers["input"]
-    latch_width = candidate["w_latch_n"] * fingers["latch_n"]
-    return equations.total_sigma_mv(
-        equations.pair_sigma_mv(nmos.avt_mv_um, input_width, kit.length_um),
-        equations.pair_sigma_mv(nmos.avt_mv_um, latch_width, kit.length_um),
-        gain,
+def sigma_of(kit, table, candidate, fingers, sensitivity_n, sensitivity_p):
+    """Offset sigma of a candidate from Pelgrom's law and the measured latch shares."""
+    length = kit.length_um
+    nmos, pmos = table.device("n"), table.device("p")
+    return equations.combined_sigma_mv(
+        equations.pair_sigma_mv(nmos.avt_mv_um, candidate["w_input"] * fingers["input"], length),
+        sensitivity_n * equations.pair_sigma_mv(nmos.avt_mv_um, candidate["w_latch_n"] * fingers["latch_n"], length),
+        sensitivity_p * equations.pair_sigma_mv(pmos.avt_mv_um, candidate["w_latch_p"] * fingers["latch_p"], length),
     )
 
 
@@ -126,7 +130,7 @@ def parametric_netlist(kit, fingers, buffers):
         "buffer_n": SimpleNamespace(w_finger=buffers["buffer_n"][1], fingers=buffers["buffer_n"][0]),
         "buffer_p": SimpleNamespace(w_finger=buffers["buffer_p"][1], fingers=buffers["buffer_p"][0]),
     }
-    return render(kit.name, "strongarm", sizes)
+    return render(kit.name, "strongarm", sizes, probe=True)
 
 
 def bench_body(common_mode_v):
@@ -142,12 +146,101 @@ def bench_body(common_mode_v):
         f"Vlow low 0 {low:.6f}",
         "Xup clk high low outp_up outn_up supply_up 0 strongarm",
         "Xdown clk low high outp_down outn_down supply_down 0 strongarm",
-        *(f"Cload_{node} {node} 0 {OUTPUT_LOAD_FF}f" for node in ("outp_up", "outn_up", "outp_down", "outn_down")),
+        "* offset search bench",
+        f"Vsearch_p search_p 0 {common_mode_v:.6f}",
+        f"Vsearch_n search_n 0 {common_mode_v:.6f}",
+        "Vsupply_search supply_search 0 {vdd}",
+        "Xsearch clk search_p search_n outp_search outn_search supply_search 0 strongarm",
+        *(f"Cload_{node} {node} 0 {OUTPUT_LOAD_FF}f"
+          for node in ("outp_up", "outn_up", "outp_down", "outn_down", "outp_search", "outn_search")),
     ])
 
 
+def search_lines(common_mode_v, shift, result):
+    """Control lines that find the trip point with one latch gate shifted by SHIFT_MV.
+
+    The search bisects the input difference over SEARCH_RANGE_MV, one 30 ns transient a step,
+    and leaves the trip point in mV in the vector result, or sets decided to 0 when an end of the
+    range gives no decision or the wrong one.
+    """
+    half = SEARCH_RANGE_MV / 1000
+    return [
+        f"alter v.xsearch.vshift_{shift} dc={SHIFT_MV / 1000}",
+        f"let low = {-half}",
+        f"let high = {half}",
+        "let step = 0",
+        f"while step < {SEARCH_STEPS + 2}",
+        "if step = 0",
+        "let difference = low",
+        "else",
+        "if step = 1",
+        "let difference = high",
+        "else",
+        "let difference = (low + high) / 2",
+        "end",
+        "end",
+        f"alter vsearch_p dc = {common_mode_v} + difference / 2",
+        f"alter vsearch_n dc = {common_mode_v} - difference / 2",
+        "tran 10p 30n 0 1n",
+        "let last = length(time) - 1",
+        "let swing = v(outp_search)[last] - v(outn_search)[last]",
+        "let threshold = v(supply_search)[last] / 2",
+        "let decision = 0",
+        "if swing > threshold",
+        "let decision = 1",
+        "end",
+        "if swing < -threshold",
+        "let decision = -1",
+        "end",
+        'set decision = "$&decision"',
+        "setplot const",
+        "destroy all",
+        "let decision = $decision",
+        "if step = 0",
+        "if decision > -1",
+        "let decided = 0",
+        "end",
+        "end",
+        "if step = 1",
+        "if decision < 1",
+        "let decided = 0",
+        "end",
+        "end",
+        "if step > 1",
+        "if decision = 1",
+        "let high = difference",
+        "else",
+        "let low = difference",
+        "end",
+        "end",
+        "let step = step + 1",
+        "end",
+        f"let {result} = 1000 * (low + high) / 2",
+        f"alter v.xsearch.vshift_{shift} dc=0",
+    ]
+
+
+# Gate shift of one latch device, and the bisection that measures its input-referred share
+SHIFT_MV = 10.0
+SEARCH_RANGE_MV = 50.0
+SEARCH_STEPS = 11
+
+
+def analysis_lines(common_mode_v):
+    """Both offset searches, then the decision transient, for one candidate."""
+    lines = ["option reltol=1e-5 trtol=1", "setplot const", "let decided = 1"]
+    lines += search_lines(common_mode_v, "n", "trip_n_mv")
+    lines += search_lines(common_mode_v, "p", "trip_p_mv")
+    lines += DECISION
+    lines += [
+        "let sensitivity_n = abs(trip_n_mv) / " + f"{SHIFT_MV}",
+        "let sensitivity_p = abs(trip_p_mv) / " + f"{SHIFT_MV}",
+    ]
+    return lines
+
+
 # Thresholds sit at 0.5 V, within 25 mV of half the supply at every corner
-ANALYSIS = [
+DECISION = [
     "tran 20p 112n",
     "meas tran t_up trig v(clk) val=0.5 rise=1 targ v(outp_up) val=0.5 rise=1",
     "meas tran t_down trig v(clk) val=0.5 rise=1 targ v(outn_down) val=0.5 rise=1",
@@ -165,7 +258,7 @@ def make_batch(kit, fingers, buffers, targets, candidates):
     return engine.Batch(
         subcircuits=parametric_netlist(kit, fingers, buffers),
         body=bench_body(targets.common_mode_v),
-        analysis=ANALYSIS,
+        analysis=analysis_lines(targets.common_mode_v),
         figures=FIGURES,
         candidates=candidates,
     )
@@ -174,11 +267,17 @@ def make_batch(kit, fingers, buffers, targets, candidates):
 def score(kit, table, targets, candidate, fingers, figures_by_corner):
     """Cost of one candidate from its worst corner, with the figures it was judged on."""
     corners = list(figures_by_corner)
-    delay = max(engine.worst({c: figures_by_corner[c][f] for c in corners}, "max")[1]
-                for f in ("delay_up_ns", "delay_down_ns"))
-    wrong_corner, wrong = engine.worst({c: figures_by_corner[c]["wrong_v"] for c in corners}, "max")
-    current_corner, current = engine.worst({c: figures_by_corner[c]["current_ua"] for c in corners}, "max")
-    sigma = sigma_of(kit, table, targets, candidate, fingers)
+    column = lambda figure: {corner: figures_by_corner[corner][figure] for corner in corners}
+    delay_corner, delay = max((engine.worst(column(f), "max") for f in ("delay_up_ns", "delay_down_ns")),
+                              key=lambda pair: pair[1])
+    wrong_corner, wrong = engine.worst(column("wrong_v"), "max")
+    current_corner, current = engine.worst(column("current_ua"), "max")
+    decided = engine.worst(column("decided"), "min")[1]
+    sigmas = {
+        corner: sigma_of(kit, table, candidate, fingers, figures["sensitivity_n"], figures["sensitivity_p"])
+        for corner, figures in figures_by_corner.items()
+    }
+    sigma_corner, sigma = engine.worst(sigmas, "max")
     area = sum(candidate[f"w_{name}"] * fingers[name] for name in fingers) * kit.length_um
 
     # Add a penalty for each margin below zero
@@ -187,16 +286,21 @@ def score(kit, table, targets, candidate, fingers, figures_by_corner):
         "wrong": engine.margin(wrong, maximum=WRONG_LEVEL_V) / WRONG_LEVEL_V,
         "current": engine.margin(current, maximum=targets.current_ua) / targets.current_ua,
         "sigma": engine.margin(sigma, maximum=targets.sigma_mv) / targets.sigma_mv,
+        "decided": engine.margin(decided, minimum=1),
     }
     penalty = sum(-value for value in margins.values() if value < 0)
-    cost = current / targets.current_ua + area / 100.0 + 10 * penalty
+    cost = current / targets.current_ua + sigma / targets.sigma_mv + area / 100.0 + 10 * penalty
     judged = {
         "worst_delay_ns": delay,
+        "worst_delay_corner": delay_corner,
         "worst_wrong_v": wrong,
         "worst_wrong_corner": wrong_corner,
         "worst_current_ua": current,
         "worst_current_corner": current_corner,
-        "sigma_mv": sigma,
+        "worst_sigma_mv": sigma,
+        "worst_sigma_corner": sigma_corner,
+        "sigma_mv": sigmas,
+        "decided": decided,
         "gate_area_um2": area,
         "feasible": penalty == 0,
     }
@@ -251,7 +355,7 @@ def run_size(arguments):
     buffers = {name: parts[name] for name in ("buffer_n", "buffer_p")}
     start = {f"w_{name}": parts[name][1] for name in SEARCH}
     print("equations: " + ", ".join(f"{name} {count} x {width} um" for name, (count, width) in parts.items()), flush=True)
-    print(f"equations: offset sigma {notes['total_sigma_mv']:.2f} mV, tau {notes['regeneration_tau_ns']:.2f} ns "
+    print(f"equations: latch share {notes['latch_share']:.3f}, tau {notes['regeneration_tau_ns']:.2f} ns "
           f"at slow_cold, current {notes['switching_current_ua']:.2f} uA", flush=True)
 
     # Refine with Optuna in batches
@@ -268,6 +372,9 @@ def run_size(arguments):
         for trial in trials:
             candidate = {}
             for name, (low, high) in SEARCH.items():
+                # Widen the range to hold the equations' start
+                start_width = start[f"w_{name}"]
+                low, high = min(low, start_width), max(high, start_width)
                 candidate[f"w_{name}"] = snap(trial.suggest_float(f"w_{name}", low, high))
             candidates.append(candidate)
         results = engine.evaluate(kit, corners, make_batch(kit, fingers, buffers, targets, candidates), run,
@@ -293,7 +400,7 @@ def run_size(arguments):
     report = [
         "## Targets", "",
         "| Target | Value |", "|---|---|",
-        f"| offset sigma by Pelgrom | {targets.sigma_mv:.2f} mV |",
+        f"| offset sigma at every corner, by Pelgrom with measured latch shares | {targets.sigma_mv:.2f} mV |",
         f"| decision delay for {TEST_INPUT_MV:g} mV, every corner | {targets.delay_ns:g} ns |",
         f"| mean supply current at {targets.clock_mhz:g} MHz, every corner | {targets.current_ua:g} uA |",
         "", "## Equations", "",

@@ -19,12 +19,18 @@
 {{- device("input_n", "drain_n", "INN", "tail", "VSS", "n", sizes.input_n) }}
 
 * cross-coupled NMOS
-{{- device("latch_n_p", "out_n", "out_p", "drain_p", "VSS", "n", sizes.latch_n) }}
+{{- device("latch_n_p", "out_n", "gate_n" if probe else "out_p", "drain_p", "VSS", "n", sizes.latch_n) }}
 {{- device("latch_n_n", "out_p", "out_n", "drain_n", "VSS", "n", sizes.latch_n) }}
 
 * cross-coupled PMOS
-{{- device("latch_p_p", "out_n", "out_p", "VDD", "VDD", "p", sizes.latch_p) }}
+{{- device("latch_p_p", "out_n", "gate_p" if probe else "out_p", "VDD", "VDD", "p", sizes.latch_p) }}
 {{- device("latch_p_n", "out_p", "out_n", "VDD", "VDD", "p", sizes.latch_p) }}
+{%- if probe %}
+
+* gate shifts of one latch device each, for the sizing benches only
+Vshift_n gate_n out_p 0
+Vshift_p gate_p out_p 0
+{%- endif %}
 
 * reset of outputs and input-pair drains
 {{- device("reset_out_p", "out_p", "CLK", "VDD", "VDD", "p", sizes.reset) }}
