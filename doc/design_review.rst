@@ -221,14 +221,14 @@ that the affected block must follow when it is built.
      - Yes, by reading
      - The 3-sigma offset difference between the ctcomp and the fine
        strong-arm, plus half the fine ripple, stays below the 10 mV from VREF
-       to VREFL. The strong-arm sizing targets 3 sigma of at most 6 mV,
-       leaving the rest of the 10 mV to the ctcomp and the ripple. A
-       mismatch run of the light load at ff and 1.05 V is added when the tile
-       exists.
-     - The strong-arm's share by offset_sigma and offset_spread in this
-       release. These rows pass up to a 3-sigma of 15 mV, so the 6 mV target
-       is met only when the sigma in their signoff report is 2 mV or less.
-       The rest is pending with mc_yield and the ctcomp.
+       to VREFL. A mismatch run of the light load at ff and 1.05 V is added
+       when the tile exists.
+     - Still open. The strong-arm of this release has a sigma of 3.66 mV at
+       tt in its signoff report, so its 3 sigma alone is 11 mV, more than the
+       whole budget. A sizing target of 2 mV was tried in run 3 with an
+       earlier estimate of the latch share, and none of its 64 candidates met
+       the current target. The budget is pending with mc_yield and the
+       ctcomp.
    * - 4
      - At the slow corner the full switch bank alone has about 24 ohm, which
        leaves only about 1 ohm of the dropout for the straps, not the 12 ohm

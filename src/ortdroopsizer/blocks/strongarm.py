@@ -46,9 +46,9 @@ def targets_from(spec):
 
     # Keep 3 sigma within 11.25 mV at every corner, three quarters of the spread row.
     #
-    # Allow 4.5 uA of mean current at the worst corner. At fast_hot the off pfet_01v8_lvt devices
-    # leak about 2 uA whatever the sizes, so the plan's 0.5 uA per comparator cannot be met at
-    # this length, and the tile's quiescent row has to carry the difference.
+    # Allow 4.5 uA of mean current at the worst corner. The smallest candidates of run 5 still drew
+    # 2.1 uA at fast_hot, much of it leakage of the off pfet_01v8_lvt devices, so the plan's 0.5 uA
+    # per comparator cannot be met at this length. The tile's quiescent row carries the difference.
     sigma = min(sigma_row, spread_row / 3, SPREAD_SHARE * spread_row / 3)
     conditions = spec.conditions
     return Targets(
