@@ -70,22 +70,22 @@ def check_inside_range(offset_mv):
 # Decks and runs
 
 
-def header(seed, section="tt_mm"):
+def header(seed, section="tt_mm", temp=27, vdd=1.0):
     """Models, sample, temperature, supply and cell of one run."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     return [
         f".lib {library} {section}",
         f".option seed={seed}",
-        ".temp 27",
-        ".param vdd=1.0",
+        f".temp {temp}",
+        f".param vdd={vdd}",
         f".include {NETLIST.name}",
     ]
 
 
-def render(deck, seed, section="tt_mm"):
+def render(deck, seed, section="tt_mm", temp=27, vdd=1.0):
     """Deck text with the header after its title line."""
     title, body = deck.split("\n", 1)
-    return "\n".join([title, *header(seed, section), body])
+    return "\n".join([title, *header(seed, section, temp, vdd), body])
 
 
 def centre_ramp(deck, centre_mv):
@@ -270,3 +270,18 @@ def test_bisection_stops_outside_its_range(end, line, narrowed_line, message, ne
     assert code != 0
     assert message in log
     assert "offset_mv" not in log
+
+
+def test_bisection_settles_on_a_balanced_middle(netlist, tmp_path):
+    folder = prepare_folder(tmp_path / "balanced")
+
+    # Search a comparator without mismatch at slow_cold
+    # Its first middle is exactly its trip point, where the latch is still balanced after 20 ns.
+    print("offset: nominal models at slow_cold, bisection")
+    code, log = simulate(folder, "bisection", render(BISECTION_DECK.read_text(), 1, section="ss", temp=0, vdd=0.95))
+
+    # Expect the trip point at zero
+    assert code == 0, f"bisection run failed, log in {folder}"
+    offset_mv = read_figure(log, "offset_mv")
+    print(f"offset: balanced comparator trips at {offset_mv:.4f} mV")
+    assert abs(offset_mv) < 0.05

@@ -67,11 +67,22 @@ while step < steps + 2
   destroy all
   let decision = $decision
 
-  * Stop on a failed decision
+  * Stop on an undecided end
   * Printing no figure and exiting non-zero keeps a bound from passing as an offset.
   if decision = 0
-    echo "offset search: no decision at d = $&difference V"
-    quit 1
+    if step < 2
+      echo "offset search: no decision at d = $&difference V"
+      quit 1
+    end
+  end
+
+  * End the search on an undecided middle
+  * A latch still balanced 20 ns after the edge sits very close to its trip
+  * point, so that difference is taken as the trip point.
+  if decision = 0
+    let low = difference
+    let high = difference
+    let step = steps + 2
   end
   if step = 0
     if decision = 1
@@ -90,7 +101,8 @@ while step < steps + 2
   if step > 1
     if decision = 1
       let high = difference
-    else
+    end
+    if decision = -1
       let low = difference
     end
   end
