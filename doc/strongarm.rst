@@ -176,7 +176,8 @@ one ngspice run. It bisects the input difference between −50 mV and +50 mV
 about a 0.900 V common mode, one 30 ns transient per step, and prints
 ``offset_mv``, which is positive when INP must be higher. A sample that gives
 no decision, or the wrong one, at either end of the range stops the run and
-prints no figure.
+prints no figure. A middle step that is still undecided 20 ns after the edge
+ends the search, and its difference is taken as the trip point.
 
 ``benches/sky130/offset_ramp.sp`` is the second method. It ramps the input
 difference by 0.05 mV each CLK cycle and takes the middle between the last
