@@ -211,6 +211,9 @@ extracted layout, at tt with 40 fixed-seed mismatch samples. The report is
    * - strongarm.area_um2
      - none
      - 253.8 µm²
+   * - strongarm.wiring_fF
+     - none
+     - 40.2 fF
 
 The measured sigma is 1.34 times the estimate of the sizing at tt. The estimate
 leaves out the reset devices, the output inverters and the wiring of the
