@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ortdroopsizer import devices, spec
-from ortdroopsizer.blocks import strongarm
+from ortdroopsizer import devices, engine, spec
+from ortdroopsizer.blocks import strongarm, strongarm_sizing
 from ortdroopsizer.blocks.strongarm_sizing import equation_sizes, score, sigma_of
 from ortdroopsizer.kits import get_kit
 
@@ -132,3 +132,50 @@ def test_score_marks_each_limit_just_past():
     share = math.sqrt(targets.sigma_mv**2 - base**2) / math.sqrt(latch)
     assert score(kit, table, targets, candidate, fingers, judged(share=(0.2, share * 0.99)))[1]["feasible"]
     assert not score(kit, table, targets, candidate, fingers, judged(share=(0.2, share * 1.01)))[1]["feasible"]
+
+
+def committed_candidate():
+    """Searched widths and finger counts of the committed design."""
+    sizes = strongarm.read_design(ROOT / "design" / "sky130" / "strongarm.toml")
+    names = {"input": "input_p", "latch_n": "latch_n", "latch_p": "latch_p", "tail": "tail", "reset": "reset"}
+    candidate = {f"w_{name}": sizes[part].w_finger for name, part in names.items()}
+    fingers = {name: sizes[part].fingers for name, part in names.items()}
+    buffers = {name: (sizes[name].fingers, sizes[name].w_finger) for name in ("buffer_n", "buffer_p")}
+    return candidate, fingers, buffers
+
+
+def test_sizing_bench_measures_the_committed_design(tmp_path):
+    print("sizing bench: committed design at tt")
+    kit = get_kit("sky130")
+    specification = spec.load(ROOT / "spec" / "wur_supply.toml", "sky130", ROOT)
+    targets = strongarm.targets_from(specification)
+    candidate, fingers, buffers = committed_candidate()
+    batch = strongarm_sizing.make_batch(kit, fingers, buffers, targets, [candidate])
+    figures = engine.evaluate(kit, [specification.corner("tt")], batch, tmp_path, workers=1)["tt"][0]
+    print(f"sizing bench: {figures}")
+
+    # Expect a symmetric decision and a latch share between the square-law estimate and one
+    assert figures["decided"] == 1
+    assert figures["delay_up_ns"] == pytest.approx(figures["delay_down_ns"], rel=0.01)
+    assert 0.05 < figures["sensitivity_n"] < 1.0
+    assert figures["sensitivity_p"] < 0.05
+
+
+def test_sizing_search_settles_on_a_balanced_middle(tmp_path, monkeypatch):
+    print("sizing bench: no gate shift at slow_cold")
+    kit = get_kit("sky130")
+    specification = spec.load(ROOT / "spec" / "wur_supply.toml", "sky130", ROOT)
+    targets = strongarm.targets_from(specification)
+    candidate, fingers, buffers = committed_candidate()
+
+    # Leave the gates unshifted
+    # The first middle is then exactly the trip point, where the latch is still balanced after 20 ns.
+    monkeypatch.setattr(strongarm_sizing, "SHIFT_MV", 0.0)
+    batch = strongarm_sizing.make_batch(kit, fingers, buffers, targets, [candidate])
+
+    # Divide by 1 mV instead, so that the shares read the trip points in mV
+    batch.analysis = [line.replace("/ 0.0", "/ 1.0") for line in batch.analysis]
+    figures = engine.evaluate(kit, [specification.corner("slow_cold")], batch, tmp_path, workers=1)["slow_cold"][0]
+    print(f"sizing bench: {figures}")
+    assert figures["decided"] == 1
+    assert figures["sensitivity_n"] < 0.001

@@ -69,12 +69,10 @@ def equation_sizes(kit, table, targets):
     latch_width = max(LATCH_FINGERS * kit.min_width_um,
                       equations.pair_width_for_sigma(nmos.avt_mv_um, latch_sigma, length))
 
-    # Give the input pair a full row of fingers, so that Optuna can trade it against the latch
-    input_fingers = INPUT_FINGERS
-
     # Scale the remaining devices from the pair
+    # The input pair gets a full row of fingers, so that Optuna can trade it against the latch.
     parts = {
-        "input": (input_fingers, equations.split_fingers(input_width / input_fingers, kit.min_width_um)[1]),
+        "input": (INPUT_FINGERS, equations.split_fingers(input_width / INPUT_FINGERS, kit.min_width_um)[1]),
         "latch_n": (LATCH_FINGERS, equations.split_fingers(latch_width / LATCH_FINGERS, kit.min_width_um)[1]),
         "latch_p": equations.split_fingers(latch_width / 2, kit.min_width_um),
         "tail": equations.split_fingers(tail, kit.min_width_um),
@@ -156,12 +154,19 @@ def bench_body(common_mode_v):
     ])
 
 
+# Gate shift of one latch device, and the bisection that measures its input-referred share
+SHIFT_MV = 10.0
+SEARCH_RANGE_MV = 50.0
+SEARCH_STEPS = 11
+
+
 def search_lines(common_mode_v, shift, result):
     """Control lines that find the trip point with one latch gate shifted by SHIFT_MV.
 
     The search bisects the input difference over SEARCH_RANGE_MV, one 30 ns transient a step,
     and leaves the trip point in mV in the vector result, or sets decided to 0 when an end of the
-    range gives no decision or the wrong one.
+    range gives no decision or the wrong one. A middle step still undecided after 20 ns ends the
+    search at its difference, as in the offset bench.
     """
     half = SEARCH_RANGE_MV / 1000
     return [
@@ -209,8 +214,14 @@ def search_lines(common_mode_v, shift, result):
         "if step > 1",
         "if decision = 1",
         "let high = difference",
-        "else",
+        "end",
+        "if decision = -1",
         "let low = difference",
+        "end",
+        "if decision = 0",
+        "let low = difference",
+        "let high = difference",
+        f"let step = {SEARCH_STEPS + 2}",
         "end",
         "end",
         "let step = step + 1",
@@ -220,22 +231,13 @@ def search_lines(common_mode_v, shift, result):
     ]
 
 
-# Gate shift of one latch device, and the bisection that measures its input-referred share
-SHIFT_MV = 10.0
-SEARCH_RANGE_MV = 50.0
-SEARCH_STEPS = 11
-
-
 def analysis_lines(common_mode_v):
     """Both offset searches, then the decision transient, for one candidate."""
     lines = ["option reltol=1e-5 trtol=1", "setplot const", "let decided = 1"]
     lines += search_lines(common_mode_v, "n", "trip_n_mv")
     lines += search_lines(common_mode_v, "p", "trip_p_mv")
     lines += DECISION
-    lines += [
-        "let sensitivity_n = abs(trip_n_mv) / " + f"{SHIFT_MV}",
-        "let sensitivity_p = abs(trip_p_mv) / " + f"{SHIFT_MV}",
-    ]
+    lines += [f"let sensitivity_n = abs(trip_n_mv) / {SHIFT_MV}", f"let sensitivity_p = abs(trip_p_mv) / {SHIFT_MV}"]
     return lines
 
 
