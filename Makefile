@@ -1,11 +1,15 @@
 # Build of the wake-up receiver supply
 
 KIT ?= sky130
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := strongarm
+
+# Python environment of the project
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -20,11 +24,11 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
 # Render schematic netlists from the design files
-build/netlist/%.spice: design/$(KIT)/%.toml src/ortdroopsizer/templates/%.sp.j2
-	PYTHONPATH=src $(PYTHON) -m ortdroopsizer netlist --kit $(KIT) --block $* -o $@
+build/netlist/%.spice: design/$(KIT)/%.toml src/ortdroopsizer/templates/%.sp.j2 | $(INSTALLED)
+	$(PYTHON) -m ortdroopsizer netlist --kit $(KIT) --block $* -o $@
 
 # Turn design files into Tcl for Magic
-build/layout/%_sizes.tcl: design/$(KIT)/%.toml layout/toml_to_tcl.py
+build/layout/%_sizes.tcl: design/$(KIT)/%.toml layout/toml_to_tcl.py | $(INSTALLED)
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/toml_to_tcl.py $< -o $@
 
@@ -38,12 +42,20 @@ build/gds/%.gds: layout/$(KIT)/%.tcl build/layout/%_sizes.tcl
 	@test -s $@ || (echo "no GDS written for $*"; exit 1)
 
 # Make the Python environment
-setup:
-	python3 -m venv .venv
-	.venv/bin/pip install -q -e '.[test]'
+setup: $(INSTALLED)
+
+# Install the package when the environment is missing or older than its description.
+# The stamp is written last, so that an install that stops half way is tried again.
+$(INSTALLED): pyproject.toml
+	@echo "setup: installing the package into $(VENV)"
+	@rm -f $@
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	@touch $@
 
 # Run the unit tests
-test:
+test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q -s
 
 clean:
