@@ -57,6 +57,8 @@ def parser():
     size.add_argument("--seed", type=int, default=1)
     size.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
     size.add_argument("--corners", help="comma-separated corner names (default: every corner of the spec)")
+    size.add_argument("--replace", action="store_true",
+                      help="let a better candidate replace a design file that meets every target")
     size.set_defaults(handler=command_size)
     return top
 

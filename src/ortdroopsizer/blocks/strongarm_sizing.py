@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 from .. import devices, engine, runs, spec as specification
 from ..kits import get_kit
-from ..netlist import design_path, render
+from ..netlist import DesignError, design_path, render
 from . import strongarm as equations
 
 # Decision test input, each side of the common mode
@@ -336,6 +336,48 @@ def snap(value):
     return round(round(value / 0.005) * 0.005, 3)
 
 
+def incumbent_of(path):
+    """The design file as a candidate with its fingers and buffers, or None when there is no file.
+
+    A file that cannot be read stops the sizing, so that nothing is written over it.
+    """
+    if not Path(path).is_file():
+        return None
+    sizes = equations.read_design(path)
+
+    # Map both input sides onto the one searched width
+    sides = sizes["input_p"], sizes["input_n"]
+    if (sides[0].w_finger, sides[0].fingers) != (sides[1].w_finger, sides[1].fingers):
+        raise DesignError(f"{path}: input_p and input_n differ, and the sizing can only judge a symmetric pair")
+    part_of = {name: "input_p" if name == "input" else name for name in SEARCH}
+    candidate = {f"w_{name}": sizes[part].w_finger for name, part in part_of.items()}
+    fingers = {name: sizes[part].fingers for name, part in part_of.items()}
+    buffers = {name: (sizes[name].fingers, sizes[name].w_finger) for name in ("buffer_n", "buffer_p")}
+    return candidate, fingers, buffers
+
+
+def takeover(chosen, incumbent, replace, every_corner):
+    """Whether the chosen candidate may replace the design file, with the reason.
+
+    chosen and incumbent are judged records with a cost and a feasible flag; incumbent is None
+    when there is no design file. A lower cost is better, and the cost is taken at each figure's
+    worst corner.
+    """
+    if not every_corner:
+        return False, "the run did not judge every corner of the specification"
+    if not chosen["judged"]["feasible"]:
+        return False, "the candidate misses a target"
+    if incumbent is None:
+        return True, "there is no design file yet"
+    if chosen["cost"] >= incumbent["cost"]:
+        return False, (f"the candidate costs {chosen['cost']:.4f} at its worst corners, "
+                       f"not less than the design file's {incumbent['cost']:.4f}")
+    if incumbent["judged"]["feasible"] and not replace:
+        return False, "the design file meets every target, and only --replace lets a better candidate replace it"
+    return True, (f"the candidate costs {chosen['cost']:.4f} at its worst corners "
+                  f"against the design file's {incumbent['cost']:.4f}")
+
+
 def run_size(arguments):
     """Equations, Optuna trials over every corner, a final check, and the design file."""
     import optuna
@@ -351,6 +393,11 @@ def run_size(arguments):
     targets = equations.targets_from(spec)
     run = runs.new_run(arguments.root, " ".join(["ortdroopsizer size", "--kit", kit.name, "--block", "strongarm"]))
 
+    # Read the design file before any trial, so that a garbled one stops the run at once
+    path = design_path(arguments.root, kit.name, "strongarm")
+    every_corner = {corner.name for corner in corners} == {corner.name for corner in spec.corners}
+    incumbent = incumbent_of(path)
+
     # Size from equations
     parts, notes = equation_sizes(kit, table, targets)
     fingers = {name: parts[name][0] for name in SEARCH}
@@ -359,6 +406,21 @@ def run_size(arguments):
     print("equations: " + ", ".join(f"{name} {count} x {width} um" for name, (count, width) in parts.items()), flush=True)
     print(f"equations: latch share {notes['latch_share']:.3f}, tau {notes['regeneration_tau_ns']:.2f} ns "
           f"at slow_cold, current {notes['switching_current_ua']:.2f} uA", flush=True)
+
+    # Judge the design file on the same corners as the candidates
+    held = None
+    if incumbent is not None:
+        held_candidate, held_fingers, held_buffers = incumbent
+        results = engine.evaluate(kit, corners, make_batch(kit, held_fingers, held_buffers, targets, [held_candidate]),
+                                  run, workers=arguments.workers)
+        by_corner = {corner.name: results[corner.name][0] for corner in corners}
+        cost, judged = score(kit, table, targets, held_candidate, held_fingers, by_corner)
+        held = {"candidate": held_candidate, "fingers": held_fingers, "cost": cost, "judged": judged,
+                "figures": by_corner}
+        print(f"design file: {path} costs {cost:.4f} at its worst corners, "
+              f"{'meets every target' if judged['feasible'] else 'misses a target'}", flush=True)
+    else:
+        print(f"design file: {path} does not exist yet", flush=True)
 
     # Refine with Optuna in batches
     sampler = optuna.samplers.TPESampler(seed=arguments.seed)
@@ -393,12 +455,19 @@ def run_size(arguments):
     feasible = [record for record in records if record["judged"]["feasible"]]
     chosen = min(feasible or records, key=lambda record: record["cost"])
     if not feasible:
-        print("size: no candidate met every target; the cheapest is written and reported", flush=True)
+        print("size: no candidate met every target; the cheapest is kept in the run folder and reported", flush=True)
 
-    # Write the design and report
-    path = design_path(arguments.root, kit.name, "strongarm")
-    write_design(path, kit, fingers, buffers, chosen["candidate"], run)
-    print(f"size: wrote {path}", flush=True)
+    # Write the candidate into the run folder, and over the design file only where the rule allows
+    proposal = Path(run.folder, "strongarm.toml")
+    write_design(proposal, kit, fingers, buffers, chosen["candidate"], run)
+    print(f"size: wrote the chosen candidate to {proposal}", flush=True)
+    replaced, reason = takeover(chosen, held, arguments.replace, every_corner)
+    if replaced:
+        write_design(path, kit, fingers, buffers, chosen["candidate"], run)
+        print(f"size: wrote {path}, because {reason}", flush=True)
+    else:
+        print(f"size: did not write {path}, because {reason}", flush=True)
+        print(f"size: to take the candidate over, copy it: cp {proposal} {path}", flush=True)
     report = [
         "## Targets", "",
         "| Target | Value |", "|---|---|",
@@ -412,13 +481,27 @@ def run_size(arguments):
         "| Parameter | Width per finger (um) | Fingers |", "|---|---|---|",
         *(f"| {name} | {chosen['candidate'][f'w_{name}']:.3f} | {fingers[name]} |" for name in SEARCH),
         "", "## Chosen candidate at each corner", "",
+    ]
+    corner_table = [
         "| Corner | " + " | ".join(FIGURES) + " |", "|---" * (len(FIGURES) + 1) + "|",
         *(f"| {corner} | " + " | ".join(f"{values[f]:.4g}" for f in FIGURES) + " |"
           for corner, values in chosen["figures"].items()),
         "", f"Feasible: {chosen['judged']['feasible']}. Trials: {len(records)}, feasible {len(feasible)}.",
     ]
+    report += corner_table + [
+        "", "## Design file", "",
+        (f"The design file costs {held['cost']:.4f} at its worst corners and "
+         f"{'meets every target' if held['judged']['feasible'] else 'misses a target'}. "
+         if held else "There was no design file. ")
+        + f"The chosen candidate costs {chosen['cost']:.4f}. "
+        + (f"It was written to {path}, because {reason}." if replaced
+           else f"{path} was not written, because {reason}. The candidate is strongarm.toml in this run folder."),
+    ]
     runs.finish(run, {"targets": vars(targets), "equations": notes, "fingers": fingers, "buffers": buffers,
-                      "chosen": chosen, "trials": records}, report)
-    for line in report[-(len(chosen["figures"]) + 3):]:
+                      "chosen": chosen, "design_file": held, "replaced": replaced, "reason": reason,
+                      "trials": records}, report)
+
+    # Print the chosen candidate's corners
+    for line in corner_table:
         print(line)
     return 0 if feasible else 1

@@ -8,24 +8,16 @@ This release holds the strong-arm comparator, carried through the whole chain: e
 
 You need the tools of the machine on your PATH: ngspice, Magic, Netgen, KLayout, GNU Make, Python 3.11 and the `signoff` command. `signoff` is a tool that the project needs and does not ship. It judges what the project builds, and only a run whose last line is `SIGNOFF PASS` is signed off. The kits must lie under `$PDK_ROOT` (sky130A and ihp-sg13g2).
 
-## Setting up and building
+## Building and testing
 
-You set up the Python environment and build every netlist and layout of SKY130 with these two commands:
+On a fresh clone you build every netlist and layout of SKY130, and then run the unit tests, with these two commands:
 
 ```
-make setup
 make tile KIT=sky130
-```
-
-`make setup` makes `.venv` and installs the package with its test extra. `make tile` renders the schematic netlists into `build/netlist/` and draws the layouts into `build/gds/`.
-
-## Running the tests
-
-You run the unit tests with this command:
-
-```
 make test
 ```
+
+Each of them makes the Python environment in `.venv` first when it is missing or older than `pyproject.toml`, and installs the package there with its test extra. `make setup` does that step alone. `make tile` renders the schematic netlists into `build/netlist/` and draws the layouts into `build/gds/`.
 
 ## Signing off
 
@@ -33,12 +25,22 @@ You run the whole sign-off with `signoff run signoff/dldo_sky130.toml`. Its repo
 
 ## The sizing tool
 
+The commands below are installed in `.venv/bin`. You put them on your PATH from the top folder of the clone with
+
+```
+export PATH="$PWD/.venv/bin:$PATH"
+```
+
+and then run each command from that folder as it is written here. `python` is then the environment's own Python.
+
 | Command | What it does |
 |---|---|
-| `ortdroopsizer size --kit K --block strongarm [--trials N] [--seed S] [--corners C]` | Sizes the block from equations, refines it with N Optuna trials over every corner, and writes `design/K/strongarm.toml` and a run folder |
+| `ortdroopsizer size --kit K --block strongarm [--spec F] [--trials N] [--seed S] [--corners C] [--replace]` | Sizes the block from equations, refines it with N Optuna trials over every corner, and writes the chosen candidate into a run folder and, where the rules below allow, over `design/K/strongarm.toml` |
 | `ortdroopsizer netlist --kit K --block strongarm [-o FILE]` | Renders the block's netlist from its design file |
 | `python -m ortdroopsizer.devices --kit K` | Extracts the device data that the equations use into `design/K/devices.toml` |
 | `python scripts/benchmark_engine.py` | Times 20 strong-arm candidates through one batch deck against 20 fresh ngspice runs |
+
+The design file is what the netlists, the layouts and the sign-off read, so the sizing replaces it only with a candidate that was judged at every corner of the specification, meets every target, and costs less at its worst corners than the design file judged in the same run. A design file that already meets every target is replaced only when you also give `--replace`. In every other case the file is left as it was, and the sizing prints the `cp` command that takes the candidate over from the run folder.
 
 Kits are `sky130` and `ihp-sg13g2`. Any other name stops the command with an error that lists the valid names. Every run writes `run/N/` with `results.json` and `report.md`, and `run/latest` points at the newest one.
 
