@@ -83,8 +83,8 @@ def stand_in(figures_of):
 
 
 def size(root, *, trials=3, replace=False, corners=None):
-    arguments = Namespace(kit="sky130", block="strongarm", spec="spec/wur_supply.toml", root=str(root),
-                          trials=trials, seed=1, workers=1, corners=corners, replace=replace)
+    arguments = Namespace(kit="sky130", block="strongarm", spec=str(root / "spec" / "wur_supply.toml"),
+                          root=str(root), trials=trials, seed=1, workers=1, corners=corners, replace=replace)
     return run_size(arguments)
 
 
@@ -171,6 +171,7 @@ def test_garbled_design_file_stops_before_any_trial(project, monkeypatch, text, 
     with pytest.raises(DesignError, match=message):
         size(project)
     assert calls == []
+    assert not (project / "run").exists()
     assert (project / DESIGN).read_text() == text
 
 

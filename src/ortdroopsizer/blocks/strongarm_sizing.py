@@ -391,12 +391,12 @@ def run_size(arguments):
         raise ValueError("trials must not be negative")
     table = devices.read(kit.name, arguments.root)
     targets = equations.targets_from(spec)
-    run = runs.new_run(arguments.root, " ".join(["ortdroopsizer size", "--kit", kit.name, "--block", "strongarm"]))
 
-    # Read the design file before any trial, so that a garbled one stops the run at once
+    # Read the design file before anything runs, so that a garbled one stops the sizing at once
     path = design_path(arguments.root, kit.name, "strongarm")
     every_corner = {corner.name for corner in corners} == {corner.name for corner in spec.corners}
     incumbent = incumbent_of(path)
+    run = runs.new_run(arguments.root, " ".join(["ortdroopsizer size", "--kit", kit.name, "--block", "strongarm"]))
 
     # Size from equations
     parts, notes = equation_sizes(kit, table, targets)
