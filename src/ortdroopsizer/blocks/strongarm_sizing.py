@@ -332,6 +332,18 @@ def write_design(path, kit, fingers, buffers, candidate, run):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def judge(kit, table, targets, corners, fingers, buffers, candidates, run, workers):
+    """Records of candidates that share fingers and buffers, each scored at its worst corners."""
+    results = engine.evaluate(kit, corners, make_batch(kit, fingers, buffers, targets, candidates), run,
+                              workers=workers)
+    records = []
+    for index, candidate in enumerate(candidates):
+        by_corner = {corner.name: results[corner.name][index] for corner in corners}
+        cost, judged = score(kit, table, targets, candidate, fingers, by_corner)
+        records.append({"candidate": candidate, "cost": cost, "judged": judged, "figures": by_corner})
+    return records
+
+
 def snap(value):
     return round(round(value / 0.005) * 0.005, 3)
 
@@ -411,14 +423,11 @@ def run_size(arguments):
     held = None
     if incumbent is not None:
         held_candidate, held_fingers, held_buffers = incumbent
-        results = engine.evaluate(kit, corners, make_batch(kit, held_fingers, held_buffers, targets, [held_candidate]),
-                                  run, workers=arguments.workers)
-        by_corner = {corner.name: results[corner.name][0] for corner in corners}
-        cost, judged = score(kit, table, targets, held_candidate, held_fingers, by_corner)
-        held = {"candidate": held_candidate, "fingers": held_fingers, "cost": cost, "judged": judged,
-                "figures": by_corner}
-        print(f"design file: {path} costs {cost:.4f} at its worst corners, "
-              f"{'meets every target' if judged['feasible'] else 'misses a target'}", flush=True)
+        held = judge(kit, table, targets, corners, held_fingers, held_buffers, [held_candidate], run,
+                     arguments.workers)[0]
+        held["fingers"] = held_fingers
+        print(f"design file: {path} costs {held['cost']:.4f} at its worst corners, "
+              f"{'meets every target' if held['judged']['feasible'] else 'misses a target'}", flush=True)
     else:
         print(f"design file: {path} does not exist yet", flush=True)
 
@@ -441,13 +450,10 @@ def run_size(arguments):
                 low, high = min(low, start_width), max(high, start_width)
                 candidate[f"w_{name}"] = snap(trial.suggest_float(f"w_{name}", low, high))
             candidates.append(candidate)
-        results = engine.evaluate(kit, corners, make_batch(kit, fingers, buffers, targets, candidates), run,
-                                  workers=arguments.workers)
-        for index, (trial, candidate) in enumerate(zip(trials, candidates)):
-            by_corner = {corner.name: results[corner.name][index] for corner in corners}
-            cost, judged = score(kit, table, targets, candidate, fingers, by_corner)
-            study.tell(trial, cost)
-            records.append({"candidate": candidate, "cost": cost, "judged": judged, "figures": by_corner})
+        judged = judge(kit, table, targets, corners, fingers, buffers, candidates, run, arguments.workers)
+        for trial, record in zip(trials, judged):
+            study.tell(trial, record["cost"])
+        records += judged
         done += count
         print(f"optuna: {done} of {max(1, arguments.trials)} trials, best cost {study.best_value:.3f}", flush=True)
 
