@@ -28,6 +28,19 @@ def command_size(arguments):
     return module.size_command(arguments)
 
 
+def command_loop(arguments):
+    from .loop import LoopError
+    from .loop_report import loop_command
+    from .spec import SpecError
+    from .switches import SwitchError
+
+    try:
+        return loop_command(arguments)
+    except (LoopError, SwitchError, SpecError) as error:
+        print(f"ortdroopsizer: {error}", file=sys.stderr)
+        return 2
+
+
 def block_module(name):
     if name not in BLOCKS:
         raise DesignError(f"unknown block {name!r}; valid blocks: {', '.join(BLOCKS)}")
@@ -60,6 +73,18 @@ def parser():
     size.add_argument("--replace", action="store_true",
                       help="let a better candidate replace a design file that meets every target")
     size.set_defaults(handler=command_size)
+
+    # loop
+    model = commands.add_parser("loop", help="run the closed-loop model through every case")
+    model.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
+    model.add_argument("--corner", help="one corner (default: every corner of the model)")
+    model.add_argument("--seed", type=int, default=1, help="seed of the offset draws")
+    model.add_argument("--design", default="design/sky130/loop.toml", help="loop design file")
+    model.add_argument("--spec", default="spec/wur_supply.toml")
+    model.add_argument("--workers", type=int, default=2, help="model processes at once")
+    model.add_argument("--write-targets", action="store_true",
+                       help="write design/KIT/targets.toml when the design is accepted at every corner")
+    model.set_defaults(handler=command_loop)
     return top
 
 
