@@ -30,7 +30,11 @@ ortdroopsizer architecture.
 Figures in the failing cases are the design review's estimates from
 behavioural loop models and small ngspice runs on the kit. No
 transistor-level run of a comparator, latch or tile stands behind them, and
-each is replaced by the project's own run when its part exists.
+each is replaced by the project's own run when its part exists. Each figure
+of the loop model in the last column names the run of ortdroopsizer loop that
+made it. That command runs the project's closed-loop behavioural model, so no
+transistor-level run stands behind its figures either. Run 1 models the plan
+as written, and run 7 models the accepted design.
 
 What this release builds
 ------------------------
@@ -42,8 +46,14 @@ carries a second ramp method. The signoff command judges offset_sigma and
 offset_spread over 40 mismatch samples, runs DRC, LVS and extraction, and
 applies the planted fault 'strong-arm input 20% narrow'. The package
 skeleton, the kit table, the device data and the batch ngspice engine are
-built too. Apart from the CI step times of finding 9, every other part named
-below is not built yet.
+built too.
+
+This release also builds the closed-loop behavioural model of the regulator,
+which you run with ortdroopsizer loop, and the SKY130 switch tables from
+which it takes the current of the power switches. The control rules and the
+remedy that the model accepted, and the targets that it sets for the next
+blocks, are given in Control rules of the regulator. Apart from the model
+runs and the CI step times of finding 9, no part named below is built yet.
 
 Serious findings
 ----------------
@@ -83,8 +93,16 @@ when only a stretch row or the CI time suffers.
        first. The fine register acts within the decision's CLK period. The
        remedy is accepted only when it gives no droop event in steady state
        at any corner and load.
-     - Not built yet: the light-load sweep of ortdroopsizer loop at fast_hot
-       and tt, then async_events and vout_error_light of load_step at every
+     - Partly. Run 1 of ortdroopsizer loop reproduces the finding with the
+       plan as written. Over the light-load sweep it gives 12 steady-state
+       droop events at fast_hot and 12 at fast_cold, with mean errors up to
+       +130.5 mV and +131.8 mV. Run 7 of ortdroopsizer loop gives no
+       steady-state droop event over the light-load sweep from 0.190 mA to
+       0.210 mA in 2 µA steps at any of its five corners, and its worst mean
+       error is −1.8 mV at fast_hot. In run 7 a gate-low level of the switches
+       holds a fine unit at 8 µA or less, and the model takes that level as
+       tracking exactly. Not built yet: the circuit that makes the gate-low
+       level, then async_events and vout_error_light of load_step at every
        corner.
    * - 3
      - After a release from 2 mA to the light load, both codes step down to
@@ -95,7 +113,16 @@ when only a stretch row or the CI time suffers.
        never steps below the load. The chain's overrun is bounded as in
        finding 2. load_step includes the release, and vout_error_light takes
        the worse of the light windows before the step and after the release.
-     - Not built yet: the release case of ortdroopsizer loop at every corner,
+     - Partly. Run 1 of ortdroopsizer loop reproduces the finding. After the
+       release the mean errors are +86.7 mV at tt, +70.1 mV at fast_hot and
+       +144.1 mV at fast_cold, with droop events in the settled windows. Run 7
+       of ortdroopsizer loop holds the fine code during the coarse step-down
+       and stops the coarse code at the floor. Its mean errors after the
+       release are +4.4 mV at tt, +20.8 mV at slow_cold, +6.7 mV at fast_hot,
+       +5.0 mV at fast_cold and +22.4 mV at tt and 0.95 V, with no droop
+       event after the settling time. At slow_cold and at tt and 0.95 V the
+       window after the release does not meet the settle condition within its
+       3 µs. Not built yet: the release in load_step at transistor level,
        then the vout_error_light row.
    * - 4
      - The inverted-CLK fault only moves the write-back to the next CLK rise,
@@ -120,10 +147,15 @@ when only a stretch row or the CI time suffers.
      - After t3 the generator returns CLK_1 to the CLK branch while both
        branches are low, so both registers share the rising CLK edge. A carry
        takes (c, 32) to (c + 1, 1) and a borrow takes (c, 0) to (c − 1, 31).
-       Case 6 of the second review adds how the carry is captured.
-     - Not built yet: an Icarus unit test in which 32c + f moves by at most
-       one per decision, and a d_cosim run of the ll case followed by a slow
-       ramp across a coarse boundary in both directions with no droop event.
+       Case 6 of the second review gives the rule for the carry.
+     - Partly. In run 7 of ortdroopsizer loop both registers take one shared
+       edge with the carry and the borrow of this row. Its slow ramps cross a
+       coarse boundary in both directions at every corner with no move larger
+       than one fine unit per decision and no droop event. Under the
+       accepted rules a decision above VREFH moves the total by a coarse unit,
+       or by two fine units at the floor, so the unit test's criterion holds
+       for decisions in the dead zone. Not built yet: the Icarus unit test,
+       and the d_cosim run of the ll case followed by the ramp.
    * - 6
      - The start code was the typical light-load code. At the Monte Carlo
        condition it carries only part of the load, so every sample is
@@ -134,9 +166,16 @@ when only a stretch row or the CI time suffers.
        code carries the light load in the weakest case (ss, 0 °C, 0.95 V) and
        is a Verilog parameter set from design/KIT/. Every bench waits for a
        settle condition, and bench lengths come from the loop model.
-     - Not built yet: a start-up run at slow_cold, fast_hot and tt at 0.95 V
-       that prints VOUT at release, the droop events and the time to stay
-       within the VOUT error limits.
+     - Partly. In run 7 of ortdroopsizer loop the start code is total 44
+       (coarse 1, fine 12), the lowest code that carries 0.2 mA at VREF at
+       slow_cold. VOUT at release lies 0.7 mV above VREF at slow_cold and
+       10.7 mV above at tt and 0.95 V, and at both it stays within ±25 mV
+       from the start with no droop event. At fast_hot it lies 78.0 mV
+       above, one droop event follows during the walk-down, and VOUT stays
+       within ±25 mV from 2.75 µs on.
+       The model starts at the equilibrium of the start code with reset
+       already released. Not built yet: the reset logic, the start code as a
+       Verilog parameter, and the start-up run at transistor level.
    * - 7
      - A dfxtp_1 at the slow corner writes on a 10 ns clock pulse and not on
        an 8 ns one. A recovery shortly before a CLK edge gives a CLK_1 pulse
@@ -146,9 +185,15 @@ when only a stretch row or the CI time suffers.
      - No CLK_1 pulse may be shorter than twice the slow-corner minimum for
        any t2. If the generator runs from a delayed copy of CLK, the carry
        follows the rule of case 6 of the second review.
-     - Not built yet: a sweep of t2 in 1 ns steps from 20 ns before to 2 ns
-       after each CLK edge at slow_cold, with the select flip-flop preset both
-       ways, recorded outside CI.
+     - Partly, in the model only. Run 7 of ortdroopsizer loop runs the
+       CLK_1 branches from CLK delayed by 20 ns at slow_cold, and both edges
+       of CLK_1 pass the same gate, so the shortest CLK_1 pulse is 20 ns. It
+       writes 20 ns as the generator's target. A unit test of the model
+       places t2 every 0.1 ns over a whole period and finds no pulse shorter
+       than the delay. The model records each pulse of its cases but does not
+       judge it. Not built yet: the sweep of t2 in 1 ns steps from 20 ns before
+       to 2 ns after each CLK edge at slow_cold at transistor level, with the
+       select flip-flop preset both ways, recorded outside CI.
    * - 8
      - An off minimum pfet_01v8_lvt leaks enough at the fast corner that a
        bare TSPC storage node loses its level in tens of nanoseconds, while
@@ -178,10 +223,11 @@ when only a stretch row or the CI time suffers.
 Cases of the second review
 --------------------------
 
-Each case below holds for the plan as written. This was found by reading the
-plan, and nothing was simulated for these cases. The second review suggested
-one fix for each case, which is one way only. The rule column gives the rule
-that the affected block must follow when it is built.
+Each case below held for the plan as it stood at the second review. This was
+found by reading the plan, and nothing was simulated for these cases at that
+time. The second review suggested one fix for each case, which is one way
+only. The rule column gives the rule that the affected block must follow when
+it is built, as the plan now states it.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -201,8 +247,12 @@ that the affected block must follow when it is built.
        with the chain input blocked. The latches are held from t2 until the
        write-back ends, and reset clears them. load_step gets a second,
        smaller step.
-     - The pending load_step and writeback rows of the tile, and the pending
-       tspc_hold row of the TSPC latch.
+     - Partly. In run 7 of ortdroopsizer loop the latches track their DFF
+       bits while EN_TRI is set, so every droop starts from the code that
+       drives the switches. The model has no case of its own for a return to
+       zero. Not built yet: the TSPC latch itself, and with it the pending
+       tspc_hold row and the pending load_step and writeback rows of the
+       tile.
    * - 2
      - The one-shot keeps EN_T from reopening the latches for up to a CLK
        period after each recovery. A second step in that window, such as
@@ -212,7 +262,16 @@ that the affected block must follow when it is built.
      - EN_T may reopen the latches at any time. A write-back that a new droop
        interrupts is discarded and repeated after the last recovery. The
        load-step bench places a step just after a recovery.
-     - The pending undershoot row.
+     - Partly. Run 7 of ortdroopsizer loop has two such cases. The case
+       second_step places a further 0.1 mA, from 1.9 mA to 2 mA, 10 ns after
+       the recovery from the first step, and fired no droop of its own at any
+       corner. The case step_after_recovery raises the light load by 0.1 mA,
+       which fires a shallow droop, and steps to 2 mA 10 ns after its
+       recovery. At slow_cold that step fires a droop during write-back, the
+       copy is discarded, the undershoot is 11.7 mV, and every window error
+       stays within ±25 mV. A unit test of the model also starts a droop
+       before the write-back and before t3. Not built yet: the step just
+       after a recovery in load_step, and the pending undershoot row.
    * - 3
      - The comparator offset can exceed the gap from VREF down to VREFL. A
        fine strong-arm 2 sigma off then regulates at VREFL, and the droop
@@ -220,15 +279,22 @@ that the affected block must follow when it is built.
        exceeds the light load.
      - Yes, by reading
      - The 3-sigma offset difference between the ctcomp and the fine
-       strong-arm, plus half the fine ripple, stays below the 10 mV from VREF
-       to VREFL. A mismatch run of the light load at ff and 1.05 V is added
-       when the tile exists.
-     - Still open. The strong-arm of this release has a sigma of 3.66 mV at
-       tt in its signoff report, so its 3 sigma alone is 11 mV, more than the
-       whole budget. A sizing target of 2 mV was tried in run 3 with an
-       earlier estimate of the latch share, and none of its 64 candidates met
-       the current target. The budget is pending with mc_yield and the
-       ctcomp.
+       strong-arm, plus the depth of the light-load valley below VREF, stays
+       below the 10 mV from VREF to VREFL. A mismatch run of the light load
+       at ff and 1.05 V is added when the tile exists.
+     - Partly. Run 7 of ortdroopsizer loop gives the depth of the light-load
+       valley below VREF at each corner, as the mean over CLK periods at the
+       worst load of the sweep, and the offset sigma that the 10 mV leave to
+       each comparator beside it. That room is 1.76 mV at tt, 1.46 mV at
+       fast_hot, 1.64 mV at fast_cold, 2.14 mV at slow_cold and 2.08 mV at tt
+       and 0.95 V. With an offset sigma of 1.4 mV on each comparator, 39 of
+       40 offset draws pass at fast_cold and 39 of 40 at fast_hot. Still
+       open: the strong-arm of this release has a sigma of 3.66 mV at tt in
+       its signoff report, far above the 1.4 mV target. An earlier sizing run
+       of the strong-arm (run 3 of ortdroopsizer size) tried a target of
+       2 mV with an earlier estimate of the latch share, and none of its 64
+       candidates met the current target. The ctcomp and the mismatch run of
+       the tile are not built yet, and the budget is pending with mc_yield.
    * - 4
      - At the slow corner the full switch bank alone has about 24 ohm, which
        leaves only about 1 ohm of the dropout for the straps, not the 12 ohm
@@ -248,17 +314,32 @@ that the affected block must follow when it is built.
      - mc_step includes the release and a settled light window. Its length
        comes from the closed-loop model, and the CI time budget is redone
        for it.
-     - The pending mc_yield row.
+     - Partly. Run 7 of ortdroopsizer loop sets the length of mc_step to
+       6 µs, with a light window of 1 µs, a heavy window of 2 µs and a light
+       window of 3 µs after the release. At tt and 0.95 V, the condition of
+       mc_step, the light window after the release does not meet the settle
+       condition within its 3 µs in run 7. The CI budget that follows from
+       this length is given in Control rules of the regulator, section Bench
+       lengths and the CI budget. Not built yet: mc_step on the extracted
+       tile, and the pending mc_yield row.
    * - 6
      - Running the CLK_1 generator from a delayed copy of CLK, as finding 7
        allows, makes the fine-to-coarse carry a race between the two
        registers.
      - Yes, by reading
-     - The carry request is captured on the fine register's clock edge and
-       held until CLK_1 has used it. A ramp across a coarse boundary runs on
-       the extracted tile.
-     - The pending control items (d_cosim and the Icarus unit tests) and the
-       pending writeback rows.
+     - Both registers take the same CLK edge, and the carry is
+       combinational, so the fine code wraps on the edge on which the coarse
+       code takes the carry. The fine register holds while EN_TRI is low, so
+       no carry arises during a droop or a write-back. A ramp across a coarse
+       boundary runs on the extracted tile. The plan states this rule in
+       ortdroopsizer architecture, section React-then-write sequence, and in
+       the design review of the regulator plan, section Second review and the
+       review of its fixes, row R2.
+     - Partly. Run 7 of ortdroopsizer loop follows this rule. Its slow ramps
+       cross a coarse boundary in both directions at every corner with no
+       move larger than one fine unit per decision and no droop event. Not
+       built yet: the control under d_cosim and its Icarus unit tests, and
+       the pending writeback rows.
 
 Reading the table and closing a row
 -----------------------------------
@@ -273,6 +354,8 @@ A row is closed only by the test or run named in it. The closing entry names
 the run folder (run/N/) or the signoff report that shows the pass, and the
 same change removes the matching line from signoff/pending. A fix that is
 built but has not passed its named run leaves the row open. A "Not built
-yet" entry stays until its part exists and its run passes. Finding 9 stays
-open until the first extracted tile is timed and a whole signoff run finishes
-within 60 minutes.
+yet" entry stays until its part exists and its run passes. A "Partly" entry
+gives what the loop model or the CI timing shows so far, and its row stays
+open until the parts listed after "Not built yet" exist and pass. Finding 9
+stays open until the first extracted tile is timed and a whole signoff run
+finishes within 60 minutes.

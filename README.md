@@ -2,7 +2,7 @@
 
 ortdroopsizer is a coarse-fine, react-then-write digital low-dropout regulator that feeds the always-on wake-up receiver from a 1.0 V rail, and the Python tool that sizes, characterises and signs it off. The regulator is laid out on SKY130 first and on SG13G2 in the next release.
 
-This release holds the strong-arm comparator, carried through the whole chain: equation-first sizing refined by Optuna on batch ngspice, a Jinja2 schematic template for both kits, a Magic layout with a substrate guard ring, an offset bench, and sign-off of its DRC, LVS, extraction and offset rows. The rest of the tile is listed as open in `signoff/pending`.
+This release holds the strong-arm comparator, carried through the whole chain: equation-first sizing refined by Optuna on batch ngspice, a Jinja2 schematic template for both kits, a Magic layout with a substrate guard ring, an offset bench, and sign-off of its DRC, LVS, extraction and offset rows. It also holds a closed-loop behavioural model of the regulator on SKY130, which settles the control rules and writes the targets of the next blocks. The rest of the tile is listed as open in `signoff/pending`.
 
 ## What you need
 
@@ -37,10 +37,14 @@ and then run each command from that folder as it is written here. `python` is th
 |---|---|
 | `ortdroopsizer size --kit K --block strongarm [--spec F] [--trials N] [--seed S] [--corners C] [--replace]` | Sizes the block from equations, refines it with N Optuna trials over every corner, and writes the chosen candidate into a run folder and, where the rules below allow, over `design/K/strongarm.toml` |
 | `ortdroopsizer netlist --kit K --block strongarm [-o FILE]` | Renders the block's netlist from its design file |
+| `ortdroopsizer loop --kit sky130 [--corner C] [--seed S] [--design FILE] [--workers N] [--write-targets]` | Runs the closed-loop behavioural model of the regulator through every case at every corner, and judges the loop design (`design/sky130/loop.toml` unless you give `--design`) |
 | `python -m ortdroopsizer.devices --kit K` | Extracts the device data that the equations use into `design/K/devices.toml` |
+| `python -m ortdroopsizer.switches --kit sky130` | Tabulates with ngspice the current of the power-switch unit against gate drive and drain drop at each corner into `design/sky130/switches.toml`, which the loop model reads |
 | `python scripts/benchmark_engine.py` | Times 20 strong-arm candidates through one batch deck against 20 fresh ngspice runs |
 
 The design file is what the netlists, the layouts and the sign-off read, so the sizing replaces it only with a candidate that was judged at every corner of the specification, meets every target, and costs less at its worst corners than the design file judged in the same run. A design file that already meets every target is replaced only when you also give `--replace`. In every other case the file is left as it was, and the sizing prints the `cp` command that takes the candidate over from the run folder.
+
+`loop` runs on `sky130` only, which is the one kit with switch tables. It writes a run folder with `report.md`, `results.json`, `targets.toml` and PNG plots of the cases in `plots/`. A design is accepted only when every corner was run and passed. `loop` writes `design/sky130/targets.toml` only when you give `--write-targets` and the design is accepted at every corner, and it exits with 1 when a case of the design fails.
 
 Kits are `sky130` and `ihp-sg13g2`. Any other name stops the command with an error that lists the valid names. Every run writes `run/N/` with `results.json` and `report.md`, and `run/latest` points at the newest one.
 
@@ -50,9 +54,10 @@ Kits are `sky130` and `ihp-sg13g2`. Any other name stops the command with an err
 |---|---|
 | `src/ortdroopsizer/` | The package: kit table, specification, device data, engine, templates and block equations |
 | `spec/` | Operating conditions, which read their rows from the locked limits |
-| `design/KIT/` | Chosen sizes and device data, read by netlists, layouts and benches |
+| `design/KIT/` | Chosen sizes and device data, read by netlists, layouts and benches, and on SKY130 the switch tables and the loop design that the loop model reads and the block targets that it writes |
 | `layout/` | Magic Tcl layouts |
 | `benches/KIT/` | Sign-off benches |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `study/` | Loop designs of the rejected attempts and of the sensitivity runs, which you run with `ortdroopsizer loop --design` |
 | `tests/` | Unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | The strong-arm datasheet and the design review table |
+| `doc/` | The strong-arm datasheet, the control rules of the regulator (`control.rst`) and the design review table |
