@@ -164,13 +164,18 @@ def targets_of(design, results, conditions, run_number, root):
     for setting, figures, _ in results:
         by.setdefault((setting.corner, setting.case), []).append(figures)
     timing = design.timing_slow
+
+    # Give each strong-arm until the registers' edge to decide
+    decision = timing.clock_delay_ns + timing.generator_ns
     targets = {
         "run": run_number,
         "design": design.name,
         "ctcomp": {"fall_delay_ns": timing.ctcomp_fall_ns, "rise_delay_ns": timing.ctcomp_rise_ns,
                    "offset_sigma_mv": design.sigma_ctcomp_mv},
-        "strongarm_fine": {"offset_sigma_mv": design.sigma_fine_mv, "update_delay_ns": timing.update_ns},
-        "strongarm_coarse": {"offset_sigma_mv": design.sigma_coarse_mv, "update_delay_ns": timing.update_ns},
+        "strongarm_fine": {"offset_sigma_mv": design.sigma_fine_mv, "decision_within_ns": decision,
+                           "update_delay_ns": timing.update_ns},
+        "strongarm_coarse": {"offset_sigma_mv": design.sigma_coarse_mv, "decision_within_ns": decision,
+                             "update_delay_ns": timing.update_ns},
         "chain": {"bit_ns": timing.bit_ns, "handoff_ns": timing.handoff_ns},
         "generator": {"clock_delay_ns": timing.clock_delay_ns, "gate_ns": timing.generator_ns,
                       "register_ns": timing.register_ns, "clk1_pulse_min_ns": timing.clock_delay_ns},
@@ -178,6 +183,13 @@ def targets_of(design, results, conditions, run_number, root):
                  "strap_ohm": design.strap_ohm, "unit_cap_ua": design.unit_cap_ua},
         "corners": {},
     }
+
+    # Add the start code
+    starts = {figures["start_total"] for figures in by.get(("slow_cold", "reset"), [])}
+    if len(starts) == 1:
+        total = starts.pop()
+        coarse, fine = loop.split(total)
+        targets["start"] = {"total": total, "coarse": coarse, "fine": fine}
 
     # Add the figures of each corner
     for corner in loop_cases.LOOP_CORNERS:
@@ -247,7 +259,9 @@ def format_targets(kit, targets, run_number):
         f'design = "{targets["design"]}"',
         f"run = {run_number}",
     ]
-    for section in ("ctcomp", "strongarm_fine", "strongarm_coarse", "chain", "generator", "bank"):
+    for section in ("ctcomp", "strongarm_fine", "strongarm_coarse", "chain", "generator", "bank", "start"):
+        if section not in targets:
+            continue
         lines += ["", f"[{section}]"]
         lines += [f"{key} = {value_text(value)}" for key, value in targets[section].items() if value is not None]
     for corner, entry in targets["corners"].items():
