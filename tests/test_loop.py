@@ -87,7 +87,7 @@ def next_delayed_rise(model, time_ns):
 def test_one_fine_step_matches_the_hand_calculation():
     print("loop: one fine step of 8 uA into 100 pF against I x T / C")
 
-    # Work out the rise by hand
+    # Compute the hand calculation
     # 8 uA x 100 ns / 100 pF = 8e-6 A x 100e-9 s / 100e-12 F = 8 mV per CLK period
     expected_v = UNIT_A * PERIOD_NS * 1e-9 / CAPACITOR_F
     assert expected_v == pytest.approx(8e-3)
@@ -115,7 +115,7 @@ def test_one_fine_step_matches_the_hand_calculation():
 def test_undershoot_of_an_unanswered_ramp_matches_the_hand_calculation():
     print("loop: 1.8 mA in 10 ns into 100 pF with no response against 0.9 mV/ns^2 x t^2")
 
-    # Work out the fall by hand
+    # Compute the hand calculation
     # dV = (dI/dt) t^2 / 2C = (1.8 mA / 10 ns) x t^2 / 200 pF = 0.9 mV/ns^2 x t^2, so 90 mV at 10 ns
     ramp_a, ramp_ns = 1.8e-3, 10.0
     expected_v = ramp_a / ramp_ns / (2 * CAPACITOR_F) * 1e-9 * ramp_ns**2

@@ -124,37 +124,44 @@ def table_path(root, kit_name):
 
 def read(kit_name, root="."):
     """The committed device table of a kit."""
+    path, data = read_generated(table_path, kit_name, root, "device table", COMMAND, DeviceError,
+                                REQUIRED_CORNERS, DEFINITIONS)
+
+    # Read both devices
+    devices = {name: _read_device(path, data, name, data["corners"]) for name in POLARITIES}
+    return DeviceTable(kit_name, devices["nmos"], devices["pmos"])
+
+
+def read_generated(path_of, kit_name, root, what, command, error, required_corners, definitions):
+    """Path and data of a generated kit table, with its header, corners and definitions checked."""
     if kit_name not in KITS:
-        raise DeviceError(f"unknown kit {kit_name!r}; valid kits: {', '.join(sorted(KITS))}")
-    path = table_path(root, kit_name)
+        raise error(f"unknown kit {kit_name!r}; valid kits: {', '.join(sorted(KITS))}")
+    path = path_of(root, kit_name)
     if not path.is_file():
-        raise DeviceError(f"{path}: no device table; run {COMMAND.format(kit=kit_name)}")
+        raise error(f"{path}: no {what}; run {command.format(kit=kit_name)}")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DeviceError(f"{path}: {error}") from error
+    except tomllib.TOMLDecodeError as exception:
+        raise error(f"{path}: {exception}") from exception
 
     # Check the header
     if data.get("kit") != kit_name:
-        raise DeviceError(f"{path}: table is for kit {data.get('kit')!r}, not {kit_name!r}")
+        raise error(f"{path}: table is for kit {data.get('kit')!r}, not {kit_name!r}")
     corners = data.get("corners")
     if not isinstance(corners, list) or not all(isinstance(name, str) for name in corners):
-        raise DeviceError(f"{path}: no list of corners")
-    missing = [name for name in REQUIRED_CORNERS if name not in corners]
+        raise error(f"{path}: no list of corners")
+    missing = [name for name in required_corners if name not in corners]
     if missing:
-        raise DeviceError(f"{path}: corners {', '.join(missing)} are missing")
+        raise error(f"{path}: corners {', '.join(missing)} are missing")
 
     # Check that every figure is defined
-    definitions = data.get("definitions")
-    if not isinstance(definitions, dict):
-        raise DeviceError(f"{path}: no [definitions]")
-    undefined = [key for key in DEFINITIONS if not isinstance(definitions.get(key), str) or not definitions[key]]
+    defined = data.get("definitions")
+    if not isinstance(defined, dict):
+        raise error(f"{path}: no [definitions]")
+    undefined = [key for key in definitions if not isinstance(defined.get(key), str) or not defined[key]]
     if undefined:
-        raise DeviceError(f"{path}: no definition of {', '.join(undefined)}")
-
-    # Read both devices
-    devices = {name: _read_device(path, data, name, corners) for name in POLARITIES}
-    return DeviceTable(kit_name, devices["nmos"], devices["pmos"])
+        raise error(f"{path}: no definition of {', '.join(undefined)}")
+    return path, data
 
 
 def _number(path, where, entry, key):

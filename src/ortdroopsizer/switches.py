@@ -4,7 +4,6 @@ import argparse
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spec as spec_module
-from .devices import DeviceError, _value, corners_of, ngspice_version, read_sweep, run_ngspice
+from .devices import DeviceError, _value, corners_of, ngspice_version, read_generated, read_sweep, run_ngspice
 from .kits import KITS, KitError, get_kit
 
 COMMAND = "python -m ortdroopsizer.switches --kit {kit}"
@@ -133,38 +132,16 @@ def table_path(root, kit_name):
 
 def read(kit_name, root="."):
     """The committed switch table of a kit."""
-    if kit_name not in KITS:
-        raise SwitchError(f"unknown kit {kit_name!r}; valid kits: {', '.join(sorted(KITS))}")
-    path = table_path(root, kit_name)
-    if not path.is_file():
-        raise SwitchError(f"{path}: no switch table; run {COMMAND.format(kit=kit_name)}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SwitchError(f"{path}: {error}") from error
+    path, data = read_generated(table_path, kit_name, root, "switch table", COMMAND, SwitchError,
+                                REQUIRED_CORNERS, DEFINITIONS)
+    names = data["corners"]
 
-    # Check the header
-    if data.get("kit") != kit_name:
-        raise SwitchError(f"{path}: table is for kit {data.get('kit')!r}, not {kit_name!r}")
+    # Check the device
     model = data.get("model")
     if not isinstance(model, str) or not model:
         raise SwitchError(f"{path}: no model name")
     width = _positive(path, data, "width_um")
     length = _positive(path, data, "length_um")
-    names = data.get("corners")
-    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
-        raise SwitchError(f"{path}: no list of corners")
-    missing = [name for name in REQUIRED_CORNERS if name not in names]
-    if missing:
-        raise SwitchError(f"{path}: corners {', '.join(missing)} are missing")
-
-    # Check that every figure is defined
-    definitions = data.get("definitions")
-    if not isinstance(definitions, dict):
-        raise SwitchError(f"{path}: no [definitions]")
-    undefined = [key for key in DEFINITIONS if not isinstance(definitions.get(key), str) or not definitions[key]]
-    if undefined:
-        raise SwitchError(f"{path}: no definition of {', '.join(undefined)}")
 
     # Read the grids
     gate = _grid(path, data, "vgs_v")
@@ -248,21 +225,20 @@ def _read_corner(path, corner, name, gate, drain):
 
 def _check_rising(path, where, current, gate, drain):
     """Fail where the current falls along a row or a column by more than the noise at zero drive."""
-    along_drain = np.diff(current, axis=1)
-    if along_drain.min() < -RISE_TOLERANCE_UA_PER_UM:
-        index, column = np.unravel_index(int(np.argmin(along_drain)), along_drain.shape)
+    for axis, swept, held, swept_name, held_name in ((1, drain, gate, "|VDS|", "|VGS|"),
+                                                    (0, gate, drain, "|VGS|", "|VDS|")):
+        steps = np.diff(current, axis=axis)
+        if steps.min() >= -RISE_TOLERANCE_UA_PER_UM:
+            continue
+        row, column = np.unravel_index(int(np.argmin(steps)), steps.shape)
+        first = current[row, column]
+        second = current[row, column + 1] if axis == 1 else current[row + 1, column]
+        position = column if axis == 1 else row
+        fixed = held[row] if axis == 1 else held[column]
         raise SwitchError(
-            f"{path}: {where}current falls with |VDS| at |VGS| = {gate[index]:g} V, "
-            f"from {current[index, column]:g} to {current[index, column + 1]:g} uA/um "
-            f"between |VDS| = {drain[column]:g} and {drain[column + 1]:g} V"
-        )
-    along_gate = np.diff(current, axis=0)
-    if along_gate.min() < -RISE_TOLERANCE_UA_PER_UM:
-        index, column = np.unravel_index(int(np.argmin(along_gate)), along_gate.shape)
-        raise SwitchError(
-            f"{path}: {where}current falls with |VGS| at |VDS| = {drain[column]:g} V, "
-            f"from {current[index, column]:g} to {current[index + 1, column]:g} uA/um "
-            f"between |VGS| = {gate[index]:g} and {gate[index + 1]:g} V"
+            f"{path}: {where}current falls with {swept_name} at {held_name} = {fixed:g} V, "
+            f"from {first:g} to {second:g} uA/um between {swept_name} = {swept[position]:g} and "
+            f"{swept[position + 1]:g} V"
         )
 
 
