@@ -85,8 +85,8 @@ flip-flops need, and the model shows that the rules hold with 44 ns.
      - Held, apart from the write-back.
 
 The carry is combinational on the shared edge. A carry takes (c, 32) to
-(c + 1, 1) and a borrow takes (c, 0) to (c − 1, 31), so every decision moves
-the total 32c + f by exactly one fine unit. The slow ramps across a coarse
+(c + 1, 1) and a borrow takes (c, 0) to (c − 1, 31), so every decision in the
+dead zone moves the total 32c + f by exactly one fine unit. The slow ramps across a coarse
 boundary in run 7 crossed it in both directions at every corner with no move
 larger than one unit and no droop event.
 
@@ -133,7 +133,7 @@ When EN_T rises at t2, the latches hold and the generator gives one CLK_1
 edge. Its branches run from the delayed CLK, and both edges of CLK_1 pass the
 same gate, so no CLK_1 pulse is shorter than the 20 ns delay at slow_cold,
 which is twice the 10 ns that a dfxtp_1 needs there. The CLK_1 rise comes at
-most 28 ns after t2, and the t3 edge at most 128 ns after it, which a unit
+most 28 ns after t2, and the t3 edge at most 128 ns after t2, which a unit
 test checks for t2 in 0.1 ns steps over a whole period. The t3 edge sets
 EN_TRI, and both registers hold on it. A droop between t2 and t3 discards
 the write-back, and the chain goes on from the held latch code.
@@ -149,7 +149,10 @@ overshoot and settle time only. A shorter ctcomp release delay does not
 bound it either. Run 8 repeats run 7 with a release delay of 2 ns instead of
 4 ns. Its step and sweep figures are the same, 39 of 40 draws still pass at
 each fast corner, and the start-up settles 500 ns to 600 ns sooner. The
-release delay therefore stays at the 4 ns of the architecture.
+shallow droop of the step-after-recovery case then adds fewer units, so the
+full step that follows undershoots more, by 29.0 mV instead of 11.7 mV at
+slow_cold. The release delay therefore stays at the 4 ns of the
+architecture.
 
 Start-up
 --------
