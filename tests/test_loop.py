@@ -502,3 +502,10 @@ def test_clk1_pulse_never_shorter_than_the_clock_delay():
     assert shortest >= delays.clock_delay_ns - 0.1 - 1e-9
     assert longest_wait <= 40.0
     assert longest_t3 <= PERIOD_NS + 40.0
+
+
+def test_register_edge_after_the_clk_fall_fails():
+    print("loop: a register edge at 50 ns, just past the strong-arm's reset, and one at 49 ns")
+    with pytest.raises(LoopError):
+        loop.Loop(ideal_bank(), timing(clock_delay_ns=42.0, generator_ns=8.0), loop.Rules(), conditions())
+    loop.Loop(ideal_bank(), timing(clock_delay_ns=41.0, generator_ns=8.0), loop.Rules(), conditions())

@@ -391,8 +391,13 @@ class Loop:
     """
 
     def __init__(self, bank, timing, rules, conditions, offsets=Offsets(), step_ns=0.1, phase_ns=0.0):
-        if timing.update_ns >= conditions.period_ns / 2:
-            raise LoopError(f"update delay {timing.update_ns} ns must be below half a CLK period")
+        # Take each decision before the strong-arms reset at the CLK fall
+        edge_ns = timing.clock_delay_ns + timing.generator_ns
+        if edge_ns >= conditions.period_ns / 2:
+            raise LoopError(f"the registers' edge {edge_ns:g} ns after the CLK rise comes after the strong-arms "
+                            f"reset at the CLK fall")
+        if timing.update_ns >= conditions.period_ns:
+            raise LoopError(f"update delay {timing.update_ns:g} ns must be below one CLK period")
         self.bank = bank
         self.timing = replace(timing, period_ns=conditions.period_ns)
         self.rules = rules
