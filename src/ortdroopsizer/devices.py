@@ -678,19 +678,24 @@ def generate(kit_name, root=".", spec_path="spec/wur_supply.toml", workers=2):
     return path
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ortdroopsizer.devices", description=__doc__)
+def generator_main(module, description, make, errors, argv=None):
+    """Command line of a kit table generator, which exits with 2 on any of its errors."""
+    parser = argparse.ArgumentParser(prog=f"python -m ortdroopsizer.{module}", description=description)
     parser.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
     parser.add_argument("--root", default=".", help="project folder (default: here)")
     parser.add_argument("--spec", default="spec/wur_supply.toml")
     parser.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
     arguments = parser.parse_args(argv)
     try:
-        generate(arguments.kit, arguments.root, arguments.spec, arguments.workers)
-    except (DeviceError, KitError, spec_module.SpecError) as error:
-        print(f"devices: {error}", file=sys.stderr)
+        make(arguments.kit, arguments.root, arguments.spec, arguments.workers)
+    except (*errors, KitError, spec_module.SpecError) as error:
+        print(f"{module}: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+def main(argv=None):
+    return generator_main("devices", __doc__, generate, (DeviceError,), argv)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 """Switch tables of the power-switch unit."""
 
-import argparse
 import math
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -11,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from . import spec as spec_module
-from .devices import DeviceError, _value, corners_of, ngspice_version, read_generated, read_sweep, run_ngspice
-from .kits import KITS, KitError, get_kit
+from .devices import (DeviceError, _value, corners_of, generator_main, ngspice_version, read_generated, read_sweep,
+                      run_ngspice)
+from .kits import get_kit
 
 COMMAND = "python -m ortdroopsizer.switches --kit {kit}"
 REQUIRED_CORNERS = ("tt", "slow_cold", "fast_hot", "fast_cold")
@@ -405,18 +404,7 @@ def generate(kit_name, root=".", spec_path="spec/wur_supply.toml", workers=2):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ortdroopsizer.switches", description=__doc__)
-    parser.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
-    parser.add_argument("--root", default=".", help="project folder (default: here)")
-    parser.add_argument("--spec", default="spec/wur_supply.toml")
-    parser.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
-    arguments = parser.parse_args(argv)
-    try:
-        generate(arguments.kit, arguments.root, arguments.spec, arguments.workers)
-    except (SwitchError, DeviceError, KitError, spec_module.SpecError) as error:
-        print(f"switches: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return generator_main("switches", __doc__, generate, (SwitchError, DeviceError), argv)
 
 
 if __name__ == "__main__":
