@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 
 from ortdroopsizer import engine
-from ortdroopsizer.blocks import strongarm_sizing
-from ortdroopsizer.blocks.strongarm_sizing import SEARCH, run_size, takeover
+from ortdroopsizer.blocks.strongarm_sizing import BLOCK
 from ortdroopsizer.netlist import DesignError
+from ortdroopsizer.sizing import run_size, takeover
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = Path("design", "sky130", "strongarm.toml")
@@ -85,12 +85,12 @@ def stand_in(figures_of):
 def size(root, *, trials=3, replace=False, corners=None):
     arguments = Namespace(kit="sky130", block="strongarm", spec=str(root / "spec" / "wur_supply.toml"),
                           root=str(root), trials=trials, seed=1, workers=1, corners=corners, replace=replace)
-    return run_size(arguments)
+    return run_size(arguments, BLOCK)
 
 
 def held_design_costs_more(root):
     """Figures in which the design file draws 4.4 uA and every other candidate 1 uA, all within target."""
-    held = strongarm_sizing.incumbent_of(root / DESIGN)[0]
+    held = BLOCK.incumbent(root / DESIGN)[0]
     return lambda candidate: {**GOOD, "current_ua": 4.4} if candidate == held else {**GOOD, "current_ua": 1.0}
 
 
@@ -130,7 +130,7 @@ def test_better_feasible_run_needs_the_flag(project, monkeypatch, capsys):
 def test_worse_feasible_run_keeps_design_file_even_with_the_flag(project, monkeypatch, capsys):
     print("takeover: feasible candidate that costs more than the design file")
     before = (project / DESIGN).read_bytes()
-    held = strongarm_sizing.incumbent_of(project / DESIGN)[0]
+    held = BLOCK.incumbent(project / DESIGN)[0]
 
     # Give the design file a tenth of everyone else's current
     figures = lambda candidate: {**GOOD, "current_ua": 0.4} if candidate == held else GOOD

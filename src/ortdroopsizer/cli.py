@@ -1,11 +1,15 @@
 """Command line."""
 
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
 from .kits import KITS, KitError, get_kit
 from .netlist import BLOCKS, DesignError, design_path, render
+
+# Blocks that the size command sizes, each by the BLOCK of ortdroopsizer.blocks.NAME_sizing
+SIZERS = ("strongarm",)
 
 
 def command_netlist(arguments):
@@ -23,9 +27,10 @@ def command_netlist(arguments):
 
 
 def command_size(arguments):
+    from .sizing import run_size
+
     get_kit(arguments.kit)
-    module = block_module(arguments.block)
-    return module.size_command(arguments)
+    return run_size(arguments, sizer(arguments.block))
 
 
 def command_loop(arguments):
@@ -49,6 +54,29 @@ def block_module(name):
     return {"strongarm": strongarm}[name]
 
 
+def sizer(name):
+    """The sizing Block of one block, imported only when that block is sized."""
+    from .sizing import Block
+
+    if name not in SIZERS:
+        raise DesignError(f"unknown block {name!r} for sizing; valid blocks: {', '.join(SIZERS)}")
+
+    # Import the module, telling its absence apart from a failing import inside it
+    module_name = f"ortdroopsizer.blocks.{name}_sizing"
+    try:
+        module = importlib.import_module(module_name)
+    except ModuleNotFoundError as error:
+        if error.name != module_name:
+            raise
+        raise DesignError(f"block {name!r} has no sizing module {module_name}") from error
+
+    # Check its block
+    block = getattr(module, "BLOCK", None)
+    if not isinstance(block, Block):
+        raise DesignError(f"{module_name} has no BLOCK, the sizing.Block of {name!r}")
+    return block
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ortdroopsizer", description=__doc__)
     top.add_argument("--root", default=".", help="project folder (default: here)")
@@ -64,7 +92,7 @@ def parser():
     # size
     size = commands.add_parser("size", help="size a block from equations, then refine it on ngspice")
     size.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
-    size.add_argument("--block", required=True, help=f"one of {', '.join(BLOCKS)}")
+    size.add_argument("--block", required=True, help=f"one of {', '.join(SIZERS)}")
     size.add_argument("--spec", default="spec/wur_supply.toml")
     size.add_argument("--trials", type=int, default=64, help="Optuna trials, a count (default 64)")
     size.add_argument("--seed", type=int, default=1)

@@ -1,9 +1,7 @@
 """Strong-arm comparator."""
 
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 from ..netlist import read_sizes
 
@@ -111,9 +109,3 @@ def regeneration_tau_ns(load_ff, gm_us):
 def switching_current_ua(capacitance_ff, vdd_v, clock_mhz):
     """Mean supply current of nodes charged once a cycle."""
     return capacitance_ff * 1e-15 * vdd_v * clock_mhz * 1e6 * 1e6
-
-
-def size_command(arguments):
-    from .strongarm_sizing import run_size
-
-    return run_size(arguments)

@@ -1,13 +1,13 @@
-"""Strong-arm sizing flow."""
+"""Strong-arm block of the sizing flow."""
 
 import math
 from pathlib import Path
 from types import SimpleNamespace
 
-from .. import devices, engine, runs, spec as specification
-from ..kits import get_kit
-from ..netlist import DesignError, design_path, render
-from . import strongarm as equations
+from .. import engine
+from ..netlist import DesignError, render
+from ..sizing import Block
+from . import strongarm
 
 # Decision test input, each side of the common mode
 TEST_INPUT_MV = 1.0
@@ -28,9 +28,6 @@ LATCH_FINGERS = 2
 # Fingers on each side of the input pair, which the layout places in one row
 INPUT_FINGERS = 8
 
-# Optuna candidates evaluated in one deck per corner
-BATCH = 16
-
 # Widths that Optuna may choose, per finger in um
 SEARCH = {
     "input": (0.42, 8.0),
@@ -50,32 +47,32 @@ def equation_sizes(kit, table, targets):
     slow = nmos.corner("slow_cold")
 
     # Size the input pair for its share of the offset
-    input_sigma = equations.INPUT_SHARE * targets.sigma_mv
-    input_width = equations.pair_width_for_sigma(nmos.avt_mv_um, input_sigma, length)
+    input_sigma = strongarm.INPUT_SHARE * targets.sigma_mv
+    input_width = strongarm.pair_width_for_sigma(nmos.avt_mv_um, input_sigma, length)
 
     # Check headroom of the tail at the slow corner
-    overdrive = equations.INPUT_OVERDRIVE_V
-    source = equations.common_source_v(targets.common_mode_v, slow.vt_sat_v, overdrive)
+    overdrive = strongarm.INPUT_OVERDRIVE_V
+    source = strongarm.common_source_v(targets.common_mode_v, slow.vt_sat_v, overdrive)
     if source < 0.1:
         raise ValueError(f"the tail has {source * 1000:.0f} mV across it at slow_cold, below 100 mV")
 
     # Size the tail for that overdrive, in triode with its gate at the supply
-    tail = equations.tail_width(slow.beta_ua_per_v2_um, input_width, overdrive, slow.beta_ua_per_v2_um,
+    tail = strongarm.tail_width(slow.beta_ua_per_v2_um, input_width, overdrive, slow.beta_ua_per_v2_um,
                                 targets.vdd_min_v - slow.vt_v, source)
 
     # Size the NMOS latch for the rest of the budget, divided by the integration gain
-    share = equations.latch_share(overdrive, slow.vt_sat_v)
+    share = strongarm.latch_share(overdrive, slow.vt_sat_v)
     latch_sigma = math.sqrt(targets.sigma_mv**2 - input_sigma**2) / share
     latch_width = max(LATCH_FINGERS * kit.min_width_um,
-                      equations.pair_width_for_sigma(nmos.avt_mv_um, latch_sigma, length))
+                      strongarm.pair_width_for_sigma(nmos.avt_mv_um, latch_sigma, length))
 
     # Scale the remaining devices from the pair
     # The input pair gets a full row of fingers, so that Optuna can trade it against the latch.
     parts = {
-        "input": (INPUT_FINGERS, equations.split_fingers(input_width / INPUT_FINGERS, kit.min_width_um)[1]),
-        "latch_n": (LATCH_FINGERS, equations.split_fingers(latch_width / LATCH_FINGERS, kit.min_width_um)[1]),
-        "latch_p": equations.split_fingers(latch_width / 2, kit.min_width_um),
-        "tail": equations.split_fingers(tail, kit.min_width_um),
+        "input": (INPUT_FINGERS, strongarm.split_fingers(input_width / INPUT_FINGERS, kit.min_width_um)[1]),
+        "latch_n": (LATCH_FINGERS, strongarm.split_fingers(latch_width / LATCH_FINGERS, kit.min_width_um)[1]),
+        "latch_p": strongarm.split_fingers(latch_width / 2, kit.min_width_um),
+        "tail": strongarm.split_fingers(tail, kit.min_width_um),
         "reset": (1, 1.0),
         "buffer_n": (1, 1.0),
         "buffer_p": (1, 2.0),
@@ -97,8 +94,8 @@ def equation_sizes(kit, table, targets):
         "latch_width_um": latch_width,
         "output_load_ff": out_load,
         "latch_gm_us": gm,
-        "regeneration_tau_ns": equations.regeneration_tau_ns(out_load, gm),
-        "switching_current_ua": equations.switching_current_ua(switched, 1.05, targets.clock_mhz),
+        "regeneration_tau_ns": strongarm.regeneration_tau_ns(out_load, gm),
+        "switching_current_ua": strongarm.switching_current_ua(switched, 1.05, targets.clock_mhz),
         "kickback_charge_fc": cox * length * input_width * 0.5,
     }
     return parts, notes
@@ -108,10 +105,10 @@ def sigma_of(kit, table, candidate, fingers, sensitivity_n, sensitivity_p):
     """Offset sigma of a candidate from Pelgrom's law and the measured latch shares."""
     length = kit.length_um
     nmos, pmos = table.device("n"), table.device("p")
-    return equations.combined_sigma_mv(
-        equations.pair_sigma_mv(nmos.avt_mv_um, candidate["w_input"] * fingers["input"], length),
-        sensitivity_n * equations.pair_sigma_mv(nmos.avt_mv_um, candidate["w_latch_n"] * fingers["latch_n"], length),
-        sensitivity_p * equations.pair_sigma_mv(pmos.avt_mv_um, candidate["w_latch_p"] * fingers["latch_p"], length),
+    return strongarm.combined_sigma_mv(
+        strongarm.pair_sigma_mv(nmos.avt_mv_um, candidate["w_input"] * fingers["input"], length),
+        sensitivity_n * strongarm.pair_sigma_mv(nmos.avt_mv_um, candidate["w_latch_n"] * fingers["latch_n"], length),
+        sensitivity_p * strongarm.pair_sigma_mv(pmos.avt_mv_um, candidate["w_latch_p"] * fingers["latch_p"], length),
     )
 
 
@@ -309,205 +306,90 @@ def score(kit, table, targets, candidate, fingers, figures_by_corner):
     return cost, judged
 
 
-def write_design(path, kit, fingers, buffers, candidate, run):
-    """Design file of the chosen sizes."""
-    lines = [
-        f"# Strong-arm comparator sizes, {kit.name}",
-        f"# Written by `ortdroopsizer size --kit {kit.name} --block strongarm` in run {run.number}.",
-        "# Widths are per finger in um, at the kit table's length.",
-    ]
-    entries = {
-        "tail": (fingers["tail"], candidate["w_tail"]),
-        "input_p": (fingers["input"], candidate["w_input"]),
-        "input_n": (fingers["input"], candidate["w_input"]),
-        "latch_n": (fingers["latch_n"], candidate["w_latch_n"]),
-        "latch_p": (fingers["latch_p"], candidate["w_latch_p"]),
-        "reset": (fingers["reset"], candidate["w_reset"]),
-        "buffer_n": buffers["buffer_n"],
-        "buffer_p": buffers["buffer_p"],
-    }
-    for name, (count, width) in entries.items():
-        lines += ["", f"[device.{name}]", f"w_finger = {width:.3f}", f"fingers = {count}"]
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+class StrongArm(Block):
+    """The strong-arm comparator, its widths searched at fixed finger counts."""
+
+    name = "strongarm"
+    search = {f"w_{name}": bounds for name, bounds in SEARCH.items()}
+    figures = FIGURES
+
+    def targets(self, spec, kit, arguments):
+        return strongarm.targets_from(spec)
+
+    def equations(self, kit, table, targets):
+        parts, notes = equation_sizes(kit, table, targets)
+        start = {f"w_{name}": parts[name][1] for name in SEARCH}
+        fixed = {"fingers": {name: parts[name][0] for name in SEARCH},
+                 "buffers": {name: parts[name] for name in ("buffer_n", "buffer_p")}}
+        lines = [
+            "equations: " + ", ".join(f"{name} {count} x {width} um" for name, (count, width) in parts.items()),
+            f"equations: latch share {notes['latch_share']:.3f}, tau {notes['regeneration_tau_ns']:.2f} ns "
+            f"at slow_cold, current {notes['switching_current_ua']:.2f} uA",
+        ]
+        return start, fixed, notes, lines
+
+    def make_batch(self, kit, table, targets, fixed, candidates):
+        return make_batch(kit, fixed["fingers"], fixed["buffers"], targets, candidates)
+
+    def score(self, kit, table, targets, candidate, fixed, figures_by_corner):
+        return score(kit, table, targets, candidate, fixed["fingers"], figures_by_corner)
+
+    def incumbent(self, path):
+        """The design file as a candidate with its fingers and buffers, or None when there is no file.
+
+        A file that cannot be read stops the sizing, so that nothing is written over it.
+        """
+        if not Path(path).is_file():
+            return None
+        sizes = strongarm.read_design(path)
+
+        # Map both input sides onto the one searched width
+        sides = sizes["input_p"], sizes["input_n"]
+        if (sides[0].w_finger, sides[0].fingers) != (sides[1].w_finger, sides[1].fingers):
+            raise DesignError(f"{path}: input_p and input_n differ, and the sizing can only judge a symmetric pair")
+        part_of = {name: "input_p" if name == "input" else name for name in SEARCH}
+        candidate = {f"w_{name}": sizes[part].w_finger for name, part in part_of.items()}
+        fingers = {name: sizes[part].fingers for name, part in part_of.items()}
+        buffers = {name: (sizes[name].fingers, sizes[name].w_finger) for name in ("buffer_n", "buffer_p")}
+        return candidate, {"fingers": fingers, "buffers": buffers}
+
+    def write_design(self, path, kit, fixed, candidate, run):
+        """Design file of the chosen sizes."""
+        fingers, buffers = fixed["fingers"], fixed["buffers"]
+        lines = [
+            f"# Strong-arm comparator sizes, {kit.name}",
+            f"# Written by `ortdroopsizer size --kit {kit.name} --block strongarm` in run {run.number}.",
+            "# Widths are per finger in um, at the kit table's length.",
+        ]
+        entries = {
+            "tail": (fingers["tail"], candidate["w_tail"]),
+            "input_p": (fingers["input"], candidate["w_input"]),
+            "input_n": (fingers["input"], candidate["w_input"]),
+            "latch_n": (fingers["latch_n"], candidate["w_latch_n"]),
+            "latch_p": (fingers["latch_p"], candidate["w_latch_p"]),
+            "reset": (fingers["reset"], candidate["w_reset"]),
+            "buffer_n": buffers["buffer_n"],
+            "buffer_p": buffers["buffer_p"],
+        }
+        for name, (count, width) in entries.items():
+            lines += ["", f"[device.{name}]", f"w_finger = {width:.3f}", f"fingers = {count}"]
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text("\n".join(lines) + "\n")
+
+    def report(self, targets, notes, fixed, chosen):
+        return [
+            "## Targets", "",
+            "| Target | Value |", "|---|---|",
+            f"| offset sigma at every corner, by Pelgrom with measured latch shares | {targets.sigma_mv:.2f} mV |",
+            f"| decision delay for {TEST_INPUT_MV:g} mV, every corner | {targets.delay_ns:g} ns |",
+            f"| mean supply current at {targets.clock_mhz:g} MHz, every corner | {targets.current_ua:g} uA |",
+            "", "## Equations", "",
+            "| Figure | Value |", "|---|---|",
+            *(f"| {name} | {value:.4g} |" for name, value in notes.items()),
+            "", "## Chosen sizes", "",
+            "| Parameter | Width per finger (um) | Fingers |", "|---|---|---|",
+            *(f"| {name} | {chosen['candidate'][f'w_{name}']:.3f} | {fixed['fingers'][name]} |" for name in SEARCH),
+        ]
 
 
-def judge(kit, table, targets, corners, fingers, buffers, candidates, run, workers):
-    """Records of candidates that share fingers and buffers, each scored at its worst corners."""
-    results = engine.evaluate(kit, corners, make_batch(kit, fingers, buffers, targets, candidates), run,
-                              workers=workers)
-    records = []
-    for index, candidate in enumerate(candidates):
-        by_corner = {corner.name: results[corner.name][index] for corner in corners}
-        cost, judged = score(kit, table, targets, candidate, fingers, by_corner)
-        records.append({"candidate": candidate, "cost": cost, "judged": judged, "figures": by_corner})
-    return records
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def incumbent_of(path):
-    """The design file as a candidate with its fingers and buffers, or None when there is no file.
-
-    A file that cannot be read stops the sizing, so that nothing is written over it.
-    """
-    if not Path(path).is_file():
-        return None
-    sizes = equations.read_design(path)
-
-    # Map both input sides onto the one searched width
-    sides = sizes["input_p"], sizes["input_n"]
-    if (sides[0].w_finger, sides[0].fingers) != (sides[1].w_finger, sides[1].fingers):
-        raise DesignError(f"{path}: input_p and input_n differ, and the sizing can only judge a symmetric pair")
-    part_of = {name: "input_p" if name == "input" else name for name in SEARCH}
-    candidate = {f"w_{name}": sizes[part].w_finger for name, part in part_of.items()}
-    fingers = {name: sizes[part].fingers for name, part in part_of.items()}
-    buffers = {name: (sizes[name].fingers, sizes[name].w_finger) for name in ("buffer_n", "buffer_p")}
-    return candidate, fingers, buffers
-
-
-def takeover(chosen, incumbent, replace, every_corner):
-    """Whether the chosen candidate may replace the design file, with the reason.
-
-    chosen and incumbent are judged records with a cost and a feasible flag; incumbent is None
-    when there is no design file. A lower cost is better, and the cost is taken at each figure's
-    worst corner.
-    """
-    if not every_corner:
-        return False, "the run did not judge every corner of the specification"
-    if not chosen["judged"]["feasible"]:
-        return False, "the candidate misses a target"
-    if incumbent is None:
-        return True, "there is no design file yet"
-    if chosen["cost"] >= incumbent["cost"]:
-        return False, (f"the candidate costs {chosen['cost']:.4f} at its worst corners, "
-                       f"not less than the design file's {incumbent['cost']:.4f}")
-    if incumbent["judged"]["feasible"] and not replace:
-        return False, "the design file meets every target, and only --replace lets a better candidate replace it"
-    return True, (f"the candidate costs {chosen['cost']:.4f} at its worst corners "
-                  f"against the design file's {incumbent['cost']:.4f}")
-
-
-def run_size(arguments):
-    """Equations, Optuna trials over every corner, a final check, and the design file."""
-    import optuna
-
-    kit = get_kit(arguments.kit)
-    spec = specification.load(arguments.spec, kit.name, arguments.root)
-    corners = spec.corners
-    if arguments.corners:
-        corners = tuple(spec.corner(name) for name in arguments.corners.split(","))
-    if arguments.trials < 0:
-        raise ValueError("trials must not be negative")
-    table = devices.read(kit.name, arguments.root)
-    targets = equations.targets_from(spec)
-
-    # Read the design file before anything runs, so that a garbled one stops the sizing at once
-    path = design_path(arguments.root, kit.name, "strongarm")
-    every_corner = {corner.name for corner in corners} == {corner.name for corner in spec.corners}
-    incumbent = incumbent_of(path)
-    run = runs.new_run(arguments.root, " ".join(["ortdroopsizer size", "--kit", kit.name, "--block", "strongarm"]))
-
-    # Size from equations
-    parts, notes = equation_sizes(kit, table, targets)
-    fingers = {name: parts[name][0] for name in SEARCH}
-    buffers = {name: parts[name] for name in ("buffer_n", "buffer_p")}
-    start = {f"w_{name}": parts[name][1] for name in SEARCH}
-    print("equations: " + ", ".join(f"{name} {count} x {width} um" for name, (count, width) in parts.items()), flush=True)
-    print(f"equations: latch share {notes['latch_share']:.3f}, tau {notes['regeneration_tau_ns']:.2f} ns "
-          f"at slow_cold, current {notes['switching_current_ua']:.2f} uA", flush=True)
-
-    # Judge the design file on the same corners as the candidates
-    held = None
-    if incumbent is not None:
-        held_candidate, held_fingers, held_buffers = incumbent
-        held = judge(kit, table, targets, corners, held_fingers, held_buffers, [held_candidate], run,
-                     arguments.workers)[0]
-        held["fingers"] = held_fingers
-        print(f"design file: {path} costs {held['cost']:.4f} at its worst corners, "
-              f"{'meets every target' if held['judged']['feasible'] else 'misses a target'}", flush=True)
-    else:
-        print(f"design file: {path} does not exist yet", flush=True)
-
-    # Refine with Optuna in batches
-    sampler = optuna.samplers.TPESampler(seed=arguments.seed)
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    study = optuna.create_study(direction="minimize", sampler=sampler)
-    study.enqueue_trial(start)
-    records = []
-    done = 0
-    while done < max(1, arguments.trials):
-        count = min(BATCH, max(1, arguments.trials) - done)
-        trials = [study.ask() for _ in range(count)]
-        candidates = []
-        for trial in trials:
-            candidate = {}
-            for name, (low, high) in SEARCH.items():
-                # Widen the range to hold the equations' start
-                start_width = start[f"w_{name}"]
-                low, high = min(low, start_width), max(high, start_width)
-                candidate[f"w_{name}"] = snap(trial.suggest_float(f"w_{name}", low, high))
-            candidates.append(candidate)
-        judged = judge(kit, table, targets, corners, fingers, buffers, candidates, run, arguments.workers)
-        for trial, record in zip(trials, judged):
-            study.tell(trial, record["cost"])
-        records += judged
-        done += count
-        print(f"optuna: {done} of {max(1, arguments.trials)} trials, best cost {study.best_value:.3f}", flush=True)
-
-    # Choose the cheapest feasible candidate, or the cheapest of all when none is
-    feasible = [record for record in records if record["judged"]["feasible"]]
-    chosen = min(feasible or records, key=lambda record: record["cost"])
-    if not feasible:
-        print("size: no candidate met every target; the cheapest is kept in the run folder and reported", flush=True)
-
-    # Write the candidate into the run folder, and over the design file only where the rule allows
-    proposal = Path(run.folder, "strongarm.toml")
-    write_design(proposal, kit, fingers, buffers, chosen["candidate"], run)
-    print(f"size: wrote the chosen candidate to {proposal}", flush=True)
-    replaced, reason = takeover(chosen, held, arguments.replace, every_corner)
-    if replaced:
-        write_design(path, kit, fingers, buffers, chosen["candidate"], run)
-        print(f"size: wrote {path}, because {reason}", flush=True)
-    else:
-        print(f"size: did not write {path}, because {reason}", flush=True)
-        print(f"size: to take the candidate over, copy it: cp {proposal} {path}", flush=True)
-    report = [
-        "## Targets", "",
-        "| Target | Value |", "|---|---|",
-        f"| offset sigma at every corner, by Pelgrom with measured latch shares | {targets.sigma_mv:.2f} mV |",
-        f"| decision delay for {TEST_INPUT_MV:g} mV, every corner | {targets.delay_ns:g} ns |",
-        f"| mean supply current at {targets.clock_mhz:g} MHz, every corner | {targets.current_ua:g} uA |",
-        "", "## Equations", "",
-        "| Figure | Value |", "|---|---|",
-        *(f"| {name} | {value:.4g} |" for name, value in notes.items()),
-        "", "## Chosen sizes", "",
-        "| Parameter | Width per finger (um) | Fingers |", "|---|---|---|",
-        *(f"| {name} | {chosen['candidate'][f'w_{name}']:.3f} | {fingers[name]} |" for name in SEARCH),
-        "", "## Chosen candidate at each corner", "",
-    ]
-    corner_table = [
-        "| Corner | " + " | ".join(FIGURES) + " |", "|---" * (len(FIGURES) + 1) + "|",
-        *(f"| {corner} | " + " | ".join(f"{values[f]:.4g}" for f in FIGURES) + " |"
-          for corner, values in chosen["figures"].items()),
-        "", f"Feasible: {chosen['judged']['feasible']}. Trials: {len(records)}, feasible {len(feasible)}.",
-    ]
-    report += corner_table + [
-        "", "## Design file", "",
-        (f"The design file costs {held['cost']:.4f} at its worst corners and "
-         f"{'meets every target' if held['judged']['feasible'] else 'misses a target'}. "
-         if held else "There was no design file. ")
-        + f"The chosen candidate costs {chosen['cost']:.4f}. "
-        + (f"It was written to {path}, because {reason}." if replaced
-           else f"{path} was not written, because {reason}. The candidate is strongarm.toml in this run folder."),
-    ]
-    runs.finish(run, {"targets": vars(targets), "equations": notes, "fingers": fingers, "buffers": buffers,
-                      "chosen": chosen, "design_file": held, "replaced": replaced, "reason": reason,
-                      "trials": records}, report)
-
-    # Print the chosen candidate's corners
-    for line in corner_table:
-        print(line)
-    return 0 if feasible else 1
+BLOCK = StrongArm()
