@@ -5,13 +5,14 @@ MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := strongarm
+SCHEMATICS := strongarm ctcomp
 
 # Python environment of the project
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: setup tile netlists layouts test clean

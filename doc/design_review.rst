@@ -293,8 +293,12 @@ it is built, as the plan now states it.
        its signoff report, far above the 1.4 mV target. An earlier sizing run
        of the strong-arm (run 3 of ortdroopsizer size) tried a target of
        2 mV with an earlier estimate of the latch share, and none of its 64
-       candidates met the current target. The ctcomp and the mismatch run of
-       the tile are not built yet, and the budget is pending with mc_yield.
+       candidates met the current target. The ctcomp reaches an offset sigma
+       of 2.50 mV at fast_hot over 40 samples on its schematic (run 14 of
+       its benches). The loop model with that sigma on the ctcomp and 1.4 mV
+       on each strong-arm still passes 39 of 40 draws at fast_hot and at
+       fast_cold (run 17 of ortdroopsizer loop). The mismatch run of the
+       tile is not built yet, and the budget is pending with mc_yield.
    * - 4
      - At the slow corner the full switch bank alone has about 24 ohm, which
        leaves only about 1 ohm of the dropout for the straps, not the 12 ohm

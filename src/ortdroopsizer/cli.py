@@ -9,7 +9,7 @@ from .kits import KITS, KitError, get_kit
 from .netlist import BLOCKS, DesignError, design_path, render
 
 # Blocks that the size command sizes, each by the BLOCK of ortdroopsizer.blocks.NAME_sizing
-SIZERS = ("strongarm",)
+SIZERS = ("strongarm", "ctcomp")
 
 
 def command_netlist(arguments):
@@ -49,9 +49,7 @@ def command_loop(arguments):
 def block_module(name):
     if name not in BLOCKS:
         raise DesignError(f"unknown block {name!r}; valid blocks: {', '.join(BLOCKS)}")
-    from .blocks import strongarm
-
-    return {"strongarm": strongarm}[name]
+    return importlib.import_module(f"ortdroopsizer.blocks.{name}")
 
 
 def sizer(name):
@@ -98,6 +96,7 @@ def parser():
     size.add_argument("--seed", type=int, default=1)
     size.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
     size.add_argument("--corners", help="comma-separated corner names (default: every corner of the spec)")
+    size.add_argument("--targets", help="loop model targets (default: design/KIT/targets.toml)")
     size.add_argument("--replace", action="store_true",
                       help="let a better candidate replace a design file that meets every target")
     size.set_defaults(handler=command_size)

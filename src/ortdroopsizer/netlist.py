@@ -1,5 +1,6 @@
 """Netlist rendering."""
 
+import math
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -9,7 +10,7 @@ import jinja2
 from .kits import get_kit
 
 TEMPLATES = Path(__file__).parent / "templates"
-BLOCKS = ("strongarm",)
+BLOCKS = ("strongarm", "ctcomp")
 
 
 class DesignError(ValueError):
@@ -21,7 +22,7 @@ def design_path(root, kit_name, block):
 
 
 def read_sizes(path, parts):
-    """Device parts of a design file, each with w_finger and fingers."""
+    """Device parts of a design file, each with w_finger, fingers and series (1 when not given)."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: no such design file")
@@ -35,10 +36,13 @@ def read_sizes(path, parts):
         entry = devices.get(part)
         if entry is None:
             raise DesignError(f"{path}: no [device.{part}]")
-        width, fingers = entry.get("w_finger"), entry.get("fingers")
-        if not isinstance(width, (int, float)) or not isinstance(fingers, int) or width <= 0 or fingers < 1:
+        width, fingers, series = entry.get("w_finger"), entry.get("fingers"), entry.get("series", 1)
+        if (isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width) or width <= 0
+                or isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1):
             raise DesignError(f"{path}: [device.{part}] needs a positive w_finger and a whole number of fingers")
-        sizes[part] = SimpleNamespace(w_finger=float(width), fingers=fingers)
+        if isinstance(series, bool) or not isinstance(series, int) or series < 1:
+            raise DesignError(f"{path}: [device.{part}] series must be a whole number of at least 1")
+        sizes[part] = SimpleNamespace(w_finger=float(width), fingers=fingers, series=series)
     return sizes
 
 

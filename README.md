@@ -2,7 +2,7 @@
 
 ortdroopsizer is a coarse-fine, react-then-write digital low-dropout regulator that feeds the always-on wake-up receiver from a 1.0 V rail, and the Python tool that sizes, characterises and signs it off. The regulator is laid out on SKY130 first and on SG13G2 in the next release.
 
-This release holds the strong-arm comparator, carried through the whole chain: equation-first sizing refined by Optuna on batch ngspice, a Jinja2 schematic template for both kits, a Magic layout with a substrate guard ring, an offset bench, and sign-off of its DRC, LVS, extraction and offset rows. It also holds a closed-loop behavioural model of the regulator on SKY130, which settles the control rules and writes the targets of the next blocks. The rest of the tile is listed as open in `signoff/pending`.
+This release holds the strong-arm comparator, carried through the whole chain: equation-first sizing refined by Optuna on batch ngspice, a Jinja2 schematic template for both kits, a Magic layout with a substrate guard ring, an offset bench, and sign-off of its DRC, LVS, extraction and offset rows. It also holds a closed-loop behavioural model of the regulator on SKY130, which settles the control rules and writes the targets of the next blocks, and the droop comparator, sized on one sizing flow with the strong-arm and characterised on its schematic. The rest of the tile is listed as open in `signoff/pending`.
 
 ## What you need
 
@@ -35,8 +35,10 @@ and then run each command from that folder as it is written here. `python` is th
 
 | Command | What it does |
 |---|---|
-| `ortdroopsizer size --kit K --block strongarm [--spec F] [--trials N] [--seed S] [--corners C] [--replace]` | Sizes the block from equations, refines it with N Optuna trials over every corner, and writes the chosen candidate into a run folder and, where the rules below allow, over `design/K/strongarm.toml` |
-| `ortdroopsizer netlist --kit K --block strongarm [-o FILE]` | Renders the block's netlist from its design file |
+| `ortdroopsizer size --kit K --block B [--spec F] [--trials N] [--seed S] [--corners C] [--targets F] [--replace]` | Sizes block B (`strongarm` or `ctcomp`) from equations, refines it with N Optuna trials over every corner, and writes the chosen candidate into a run folder and, where the rules below allow, over `design/K/B.toml`. The ctcomp reads its targets from `design/K/targets.toml` unless you give `--targets` |
+| `ortdroopsizer netlist --kit K --block B [-o FILE]` | Renders the block's netlist from its design file |
+| `python -m ortdroopsizer.blocks.ctcomp_benches --kit sky130` | Writes the droop comparator's signoff decks into `benches/sky130/` |
+| `python -m ortdroopsizer.blocks.ctcomp_benches --kit sky130 --run [--design F] [--samples N]` | Runs those decks on the schematic at every corner, with N mismatch samples of the offset (default 40), into a run folder |
 | `ortdroopsizer loop --kit sky130 [--corner C] [--seed S] [--design FILE] [--workers N] [--write-targets]` | Runs the closed-loop behavioural model of the regulator through every case at every corner, and judges the loop design (`design/sky130/loop.toml` unless you give `--design`) |
 | `python -m ortdroopsizer.devices --kit K` | Extracts the device data that the equations use into `design/K/devices.toml` |
 | `python -m ortdroopsizer.switches --kit sky130` | Tabulates with ngspice the current of the power-switch unit against gate drive and drain drop at each corner into `design/sky130/switches.toml`, which the loop model reads |
@@ -58,6 +60,6 @@ Kits are `sky130` and `ihp-sg13g2`. Any other name stops the command with an err
 | `layout/` | Magic Tcl layouts |
 | `benches/KIT/` | Sign-off benches |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `study/` | Loop designs of the rejected attempts and of the sensitivity runs, which you run with `ortdroopsizer loop --design` |
+| `study/` | Loop designs of the rejected attempts and of the sensitivity runs, which you run with `ortdroopsizer loop --design`, and the reports behind the droop comparator's figures |
 | `tests/` | Unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | The strong-arm datasheet, the control rules of the regulator (`control.rst`) and the design review table |
+| `doc/` | The datasheets of the strong-arm and the droop comparator, the control rules of the regulator (`control.rst`) and the design review table |
