@@ -282,9 +282,26 @@ SG13G2
 
 The same template and equations serve ihp-sg13g2, whose devices are
 sg13_lv_nmos and sg13_lv_pmos of L = 0.35 µm. The loop model has not run on
-that kit, so the sizing takes the SKY130 targets with
-``--targets design/sky130/targets.toml``. The result is given in the closing
-table of the SG13G2 sizing run below.
+that kit, so the sizing took the SKY130 targets with
+``--targets design/sky130/targets.toml`` (run 15, 64 trials over tt,
+slow_cold and fast_hot of that kit). No candidate met every target, so no
+SG13G2 design file was written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate of run 15
+     - Fall, rise at slow_cold
+     - Current at fast_hot
+     - Sigma estimate, worst
+   * - The cheapest
+     - 6.86 ns, 8.77 ns
+     - 36.4 µA
+     - 1.92 mV
+   * - The fastest within 25 µA
+     - 8.16 ns, 10.65 ns
+     - 22.7 µA
+     - 2.53 mV
 
 Limits of this release
 ----------------------

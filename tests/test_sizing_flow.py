@@ -144,3 +144,10 @@ def test_sizing_module_without_block_fails(monkeypatch, capsys):
     monkeypatch.setitem(sys.modules, "ortdroopsizer.blocks.empty_sizing", types.ModuleType("empty_sizing"))
     assert cli.main(["size", "--kit", "sky130", "--block", "empty"]) == 2
     assert "ortdroopsizer.blocks.empty_sizing has no BLOCK" in capsys.readouterr().err
+
+
+def test_unknown_corner_stops_the_command(capsys):
+    print("sizing flow: an unknown corner name ends the command with status 2")
+    status = cli.main(["--root", str(ROOT), "size", "--kit", "sky130", "--block", "ctcomp", "--corners", "nokit"])
+    assert status == 2
+    assert "no corner 'nokit'" in capsys.readouterr().err

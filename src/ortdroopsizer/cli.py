@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .kits import KITS, KitError, get_kit
 from .netlist import BLOCKS, DesignError, design_path, render
+from .spec import SpecError
 
 # Blocks that the size command sizes, each by the BLOCK of ortdroopsizer.blocks.NAME_sizing
 SIZERS = ("strongarm", "ctcomp")
@@ -119,6 +120,6 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (KitError, DesignError) as error:
+    except (KitError, DesignError, SpecError) as error:
         print(f"ortdroopsizer: {error}", file=sys.stderr)
         return 2

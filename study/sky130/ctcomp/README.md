@@ -11,6 +11,7 @@ ortdroopsizer.runs. Run folders themselves are not committed.
 | `attempt_3.md` | Attempt 3, the same command in a scratch copy with a stage drop of 0.12 V in place of 0.2 V, so its report calls itself run 1 |
 | `run_13.md` | The design file judged at every corner, `ortdroopsizer size --kit sky130 --block ctcomp --trials 0` |
 | `run_14.md` | The three benches at every corner and 40 offset samples, `python -m ortdroopsizer.blocks.ctcomp_benches --kit sky130 --run` |
+| `run_15.md` | `ortdroopsizer size --kit ihp-sg13g2 --block ctcomp --targets design/sky130/targets.toml`, 64 trials, seed 1 |
 | `run_16.md` | The delay and current benches on a copy with `tests/faults/ctcomp_tail_halved.patch` applied, `--samples 0` |
 | `run_17.md` | `ortdroopsizer loop --kit sky130 --design study/sky130/ctcomp/schematic.toml` |
 | `run_18.md` | `ortdroopsizer loop --kit sky130 --design study/sky130/ctcomp/tail_halved.toml` |
