@@ -162,7 +162,9 @@ the trip point, then shifts the gate of one device of each later pair by
 10 mV is that pair's share. The sigma estimate adds the input pair's Pelgrom
 sigma and each later pair's Pelgrom sigma times its share in quadrature.
 
-No candidate met every target in three attempts.
+No candidate met every target in seven attempts. Attempts 3, 5 and 7 ran in
+scratch copies with the changed constant, and their reports lie in
+``study/sky130/ctcomp/reports/``.
 
 .. list-table::
    :header-rows: 1
@@ -183,13 +185,44 @@ No candidate met every target in three attempts.
      - 5.90 ns, 7.59 ns
      - 39.6 µA
      - 2.82 mV
+   * - 4, run 19, input fingers of four devices in series, 128 trials
+     - 6.66 ns, 10.89 ns
+     - 38.4 µA
+     - 2.86 mV
+   * - 5, as 4 with a 0.15 V drop
+     - 5.70 ns, 7.69 ns
+     - 48.2 µA
+     - 3.12 mV
+   * - 6, run 20, as 4 with a current miss weighed ten times
+     - 7.50 ns, 10.39 ns
+     - 24.6 µA
+     - 3.55 mV
+   * - 7, as 6 with a 0.15 V drop
+     - 8.02 ns, 10.01 ns
+     - 25.6 µA
+     - 3.20 mV
 
 The trials show the trade. A higher first-stage gain keeps the later pairs'
 shares small, but the first stage then swings further in a droop and takes
 longer to come back. Faster candidates drew more current at fast_hot than the
-budget. The design file is the chosen candidate of run 9 with the second
-tail, the third tail and the sink narrowed so that the current meets the
-budget at fast_hot. Run 13 judged that file at every corner.
+budget, and the candidates of run 20 that met the budget were slower or had a
+larger sigma than the design file. Stacked input devices, which carry a
+quarter of the drain capacitance for the same gate area, gave no better
+candidate. A hand estimate shows why. The first stage's time constant is its
+gain times its output capacitance over its transconductance, and the second
+pair's offset share fixes the gain for a given gate area of that pair. The
+best split gives the second pair a gate capacitance equal to the first
+stage's drain capacitance. With 15 fF there, 85 µS of input
+transconductance (10 µA of tail current at slow_cold) and a 0.6 mV share,
+the first stage alone then lags a ramp by about 3.4 ns. The 4 ns target
+leaves almost nothing for the later stages.
+
+The sizing now weighs a current miss ten times as much as the other misses,
+because the tile's quiescent row binds the current while the loop model
+accepts slower delays. The design file is the chosen candidate of run 9 with
+the second tail, the third tail and the sink narrowed so that the current
+meets the budget at fast_hot. Run 21 judged that file at every corner with
+the sizing as committed.
 
 Results
 -------
@@ -197,7 +230,7 @@ Results
 The figures below come from the benches on the schematic of
 ``design/sky130/ctcomp.toml`` in run 14, with 40 mismatch samples of the
 offset bench at each corner (seeds 1 to 40). The sigma estimate is the
-sizing's, from run 13.
+sizing's, from run 21.
 
 .. list-table::
    :header-rows: 1

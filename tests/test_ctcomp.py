@@ -154,7 +154,7 @@ def test_input_pair_for_its_sigma_share():
     fingers, width, series = context.fixed["parts"]["input_p"]
     assert (fingers, width, series) == (18, 7.83, 1)
     assert context.fixed["parts"]["input_n"] == context.fixed["parts"]["input_p"]
-    assert pair_sigma_mv(5.384, fingers * width, 0.35) <= context.notes["input_sigma_mv"]
+    assert pair_sigma_mv(5.384, fingers * width * series, 0.35) <= context.notes["input_sigma_mv"]
 
 
 def crossings(points, level):

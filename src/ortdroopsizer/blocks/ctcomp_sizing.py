@@ -47,6 +47,12 @@ PAIRS = {
 # Worst-corner figures of the report, with their units
 WORST = (("fall", "ns"), ("rise", "ns"), ("current", "ua"), ("trip", "mv"), ("sigma", "mv"))
 
+# Weight of a relative miss in the cost, 1 unless given
+# The current budget weighs ten times as much as the other targets, because the tile's quiescent row
+# binds it, while the loop model still accepts the regulator with slower delays and a larger sigma
+# than the targets (run 17 of ortdroopsizer loop).
+MISS_WEIGHTS = {"current": 10.0}
+
 # Gate area at which the cost of area equals the cost of the whole current budget
 AREA_SCALE_UM2 = 1000.0
 
@@ -143,7 +149,7 @@ class DroopComparator(Block):
             "systematic": engine.margin(trip, maximum=targets.systematic_mv) / targets.systematic_mv,
             "decided": engine.margin(decided, minimum=1),
         }
-        penalty = sum(-value for value in margins.values() if value < 0)
+        penalty = sum(-value * MISS_WEIGHTS.get(name, 1.0) for name, value in margins.items() if value < 0)
         cost = (current / targets.current_ua + sigma / targets.sigma_mv
                 + max(fall / targets.fall_ns, rise / targets.rise_ns) + area / AREA_SCALE_UM2 + 10 * penalty)
         judged = {

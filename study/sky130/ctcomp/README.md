@@ -10,6 +10,11 @@ ortdroopsizer.runs. Run folders themselves are not committed.
 | `run_10.md` | Attempt 2, the same command after the load and share equations were corrected |
 | `attempt_3.md` | Attempt 3, the same command in a scratch copy with a stage drop of 0.12 V in place of 0.2 V, so its report calls itself run 1 |
 | `run_13.md` | The design file judged at every corner, `ortdroopsizer size --kit sky130 --block ctcomp --trials 0` |
+| `run_19.md` | Attempt 4, with the input fingers made of four devices in series, 128 trials |
+| `attempt_5.md` | Attempt 5, as attempt 4 with a stage drop of 0.15 V, in a scratch copy |
+| `run_20.md` | Attempt 6, as attempt 4 with a current miss weighed ten times in the cost, 128 trials |
+| `attempt_7.md` | Attempt 7, as attempt 6 with a stage drop of 0.15 V, in a scratch copy |
+| `run_21.md` | The design file judged again with the sizing as committed, `--trials 0` |
 | `run_14.md` | The three benches at every corner and 40 offset samples, `python -m ortdroopsizer.blocks.ctcomp_benches --kit sky130 --run` |
 | `run_15.md` | `ortdroopsizer size --kit ihp-sg13g2 --block ctcomp --targets design/sky130/targets.toml`, 64 trials, seed 1 |
 | `run_16.md` | The delay and current benches on a copy with `tests/faults/ctcomp_tail_halved.patch` applied, `--samples 0` |
