@@ -105,10 +105,15 @@ each polarity per latch, and 30 fF of wire, about 122 fF in all.
        3 µV, within one run. The run stops with an error when an end of the
        window gives the wrong side.
 
-The benches ran on the schematic through the project's engine, which loads
-the models once per corner, and not through ``signoff sim``. The cell joins
-the signoff library with its layout. Each kind of figure is held against a
-second measurement in ``tests/test_ctcomp_benches.py`` at tt.
+The figures of this page come from the benches on the schematic through the
+project's engine, which loads the models once per corner. The cell joins the
+signoff library with its layout, so the committed signoff configuration does
+not list it yet. In a scratch copy that listed the cell with its schematic
+only, ``signoff sim ... --schematic`` ran the three decks at tt, slow_cold and
+fast_hot and printed the same figures as run 14 to the last digit shown, and
+its 40 offset samples at tt gave a mean of 0.394 mV and a sigma of 2.200 mV,
+also as in run 14. Each kind of figure is held against a second measurement
+in ``tests/test_ctcomp_benches.py`` at tt.
 
 .. list-table::
    :header-rows: 1
