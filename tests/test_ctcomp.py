@@ -542,3 +542,14 @@ def test_signoff_deck_stops_on_a_failed_measurement(name, flag):
     context = sky130()
     text = ctcomp_benches.deck_text(context.kit, context.conditions, name)
     assert f"print {flag}" in text or "quit 1" in text
+
+
+def test_offset_spread_of_the_samples():
+    print("ctcomp benches: mean and sigma of offset samples, in both orders, and too few samples")
+    spread = ctcomp_benches.spread
+
+    # Work two samples by hand: mean 1.5, sigma sqrt(((1 - 1.5)^2 + (2 - 1.5)^2) / 1) = 0.7071
+    assert spread([1.0, 2.0]) == pytest.approx((1.5, 0.70711), rel=1e-4)
+    assert spread([2.0, 1.0]) == pytest.approx((1.5, 0.70711), rel=1e-4)
+    with pytest.raises(ValueError, match="at least two samples"):
+        spread([1.0])
