@@ -295,8 +295,8 @@ that density at VOUT. Its sample time is chosen so that its own roll-off
 holds the same input-referred power, and the 1/f part is dropped, since it
 carries 0.004% of the power in the band of such a run.
 ``tests/test_ctcomp_noise.py`` checks the source on a static case at tt. With
-the devices noiseless and the source at VOUT, the RMS of the first stage's
-output over 12,000 samples came to 1163.8 µV, against 1141.8 µV from the
+the devices noiseless and the source at VOUT, one run of the test gave an RMS
+of the first stage's output over 12,000 samples of 1163.8 µV, against 1141.8 µV from the
 ``.noise`` integral, a ratio of 1.019. trnoise does not repeat between runs,
 so the signoff decks carry no noise source.
 
@@ -321,25 +321,25 @@ SG13G2
 The same template and equations serve ihp-sg13g2, whose devices are
 sg13_lv_nmos and sg13_lv_pmos of L = 0.35 µm. The loop model has not run on
 that kit, so the sizing took the SKY130 targets with
-``--targets design/sky130/targets.toml`` (run 15, 64 trials over tt,
-slow_cold and fast_hot of that kit). No candidate met every target, so no
-SG13G2 design file was written.
+``--targets design/sky130/targets.toml``, 64 trials over tt, slow_cold and
+fast_hot of that kit. No candidate met every target, so no SG13G2 design file
+was written.
 
 .. list-table::
    :header-rows: 1
 
-   * - Candidate of run 15
+   * - Run
      - Fall, rise at slow_cold
      - Current at fast_hot
      - Sigma estimate, worst
-   * - The cheapest
-     - 6.86 ns, 8.77 ns
-     - 36.4 µA
-     - 1.92 mV
-   * - The fastest within 25 µA
+   * - 22, the sizing as committed
      - 8.16 ns, 10.65 ns
      - 22.7 µA
      - 2.53 mV
+   * - 15, before a current miss weighed ten times
+     - 6.86 ns, 8.77 ns
+     - 36.4 µA
+     - 1.92 mV
 
 Limits of this release
 ----------------------

@@ -16,7 +16,8 @@ ortdroopsizer.runs. Run folders themselves are not committed.
 | `attempt_7.md` | Attempt 7, as attempt 6 with a stage drop of 0.15 V, in a scratch copy |
 | `run_21.md` | The design file judged again with the sizing as committed, `--trials 0` |
 | `run_14.md` | The three benches at every corner and 40 offset samples, `python -m ortdroopsizer.blocks.ctcomp_benches --kit sky130 --run` |
-| `run_15.md` | `ortdroopsizer size --kit ihp-sg13g2 --block ctcomp --targets design/sky130/targets.toml`, 64 trials, seed 1 |
+| `run_15.md` | `ortdroopsizer size --kit ihp-sg13g2 --block ctcomp --targets design/sky130/targets.toml`, 64 trials, seed 1, before the current weight |
+| `run_22.md` | The same command with the sizing as committed |
 | `run_16.md` | The delay and current benches on a copy with `tests/faults/ctcomp_tail_halved.patch` applied, `--samples 0` |
 | `run_17.md` | `ortdroopsizer loop --kit sky130 --design study/sky130/ctcomp/schematic.toml` |
 | `run_18.md` | `ortdroopsizer loop --kit sky130 --design study/sky130/ctcomp/tail_halved.toml` |
