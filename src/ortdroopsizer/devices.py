@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -137,12 +136,7 @@ def read_generated(path_of, kit_name, root, what, command, error, required_corne
     if kit_name not in KITS:
         raise error(f"unknown kit {kit_name!r}; valid kits: {', '.join(sorted(KITS))}")
     path = path_of(root, kit_name)
-    if not path.is_file():
-        raise error(f"{path}: no {what}; run {command.format(kit=kit_name)}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exception:
-        raise error(f"{path}: {exception}") from exception
+    data = spec_module.read_toml(path, error, f"no {what}; run {command.format(kit=kit_name)}")
 
     # Check the header
     if data.get("kit") != kit_name:

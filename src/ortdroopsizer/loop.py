@@ -2,11 +2,12 @@
 
 import heapq
 import math
-import tomllib
 from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
+
+from .spec import read_toml
 
 
 COARSE_UNITS = 16
@@ -111,12 +112,7 @@ def _number(path, where, table, key, positive=True, optional=False):
 def read_design(path):
     """A loop design file, checked in full."""
     path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path}: no loop design file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise LoopError(f"{path}: {error}") from error
+    data = read_toml(path, LoopError, "no loop design file")
 
     # Read the bank
     bank = data.get("bank")

@@ -1,13 +1,13 @@
 """Netlist rendering."""
 
 import math
-import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
 import jinja2
 
 from .kits import get_kit
+from .spec import read_toml
 
 TEMPLATES = Path(__file__).parent / "templates"
 BLOCKS = ("strongarm", "ctcomp")
@@ -24,12 +24,7 @@ def design_path(root, kit_name, block):
 def read_sizes(path, parts):
     """Device parts of a design file, each with w_finger, fingers and series (1 when not given)."""
     path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path}: no such design file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from error
+    data = read_toml(path, DesignError, "no such design file")
     devices = data.get("device", {})
     sizes = {}
     for part in parts:

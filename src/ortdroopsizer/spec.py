@@ -50,23 +50,24 @@ class Spec:
         return tuple(row for row in self.rows if row.cell == cell)
 
 
-def _read(path):
+def read_toml(path, error=SpecError, missing="no such file"):
+    """Data of a TOML file, or the given error when it is missing or garbled."""
     path = Path(path)
     if not path.is_file():
-        raise SpecError(f"{path}: no such file")
+        raise error(f"{path}: {missing}")
     try:
         return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: {error}") from error
+    except tomllib.TOMLDecodeError as exception:
+        raise error(f"{path}: {exception}") from exception
 
 
 def load(path, kit_name, root="."):
     """Operating conditions, with the rows and corners of the kit's locked limits."""
-    conditions = _read(path)
+    conditions = read_toml(path)
     limits_name = conditions.get("limits", {}).get(kit_name)
     if limits_name is None:
         raise SpecError(f"{path}: no limits file for kit {kit_name}")
-    limits = _read(Path(root, limits_name))
+    limits = read_toml(Path(root, limits_name))
     try:
         corners = tuple(
             Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]), c.get("res", "typ"), c.get("cap", "typ"))

@@ -1,11 +1,11 @@
 """Droop comparator."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..netlist import DesignError, read_sizes
+from ..spec import read_toml
 from .strongarm import pair_sigma_mv, pair_width_for_sigma, split_fingers
 
 PARTS = ("tail_1", "input_p", "input_n", "load_1", "tail_2", "input_2", "load_2", "tail_3", "input_3",
@@ -63,12 +63,7 @@ def read_design(path):
 def read_targets(path):
     """The comparator's delays and offset sigma from a generated targets file, with the run that made it."""
     path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path}: no targets file; run ortdroopsizer loop --write-targets")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from error
+    data = read_toml(path, DesignError, "no targets file; run ortdroopsizer loop --write-targets")
     entry = data.get("ctcomp")
     if not isinstance(entry, dict):
         raise DesignError(f"{path}: no [ctcomp]")

@@ -113,7 +113,7 @@ class DroopComparator(Block):
 
     def make_batch(self, kit, table, targets, fixed, candidates):
         sizes = {}
-        for name in fixed["parts"]:
+        for name in ctcomp.PARTS:
             fingers, width, series = fixed["parts"][name]
             for parameter, names in SHARED.items():
                 if name in names:
