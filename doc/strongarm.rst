@@ -160,8 +160,10 @@ Layout
 ------
 
 ``layout/sky130/strongarm.tcl`` draws the cell in Magic from the same design
-file. The tail, the input pair, the NMOS latch with the output NMOS, and the
-PMOS devices in an n-well sit in four rows. Every row but the tail is built of
+file, on the shared procedures of ``layout/sky130/lib/`` (see the droop
+comparator's datasheet, Layout). The script holds only the cell's rows, lane
+plans and ports. The tail, the input pair, the NMOS latch with the output
+NMOS, and the PMOS devices in an n-well sit in four rows. Every row but the tail is built of
 two mirror halves, and the input pair alternates drain-sharing finger pairs.
 The p and n nets change tracks at the centre, so both sides see the same
 wiring. A closed p+ ring on local interconnect and metal 1 is the only
