@@ -312,8 +312,10 @@ A design is accepted when the light-load sweep shows no droop event in steady
 state at any corner, at least 38 of the 40 offset draws keep the three window
 errors within ±25 mV with no steady-state droop event, and all window errors
 of the step, second-step and step-after-recovery cases stay within ±25 mV
-with no droop event after settling. The accepted design meets all three at
-every corner in run 7.
+with no droop event after settling, and the undershoot of each of those cases
+stays within the 150 mV of the undershoot row. The accepted design meets all
+four at every corner in run 7, whose deepest undershoot is 66.0 mV at
+slow_cold. Run 7 was judged before the undershoot joined the acceptance.
 
 Rejected attempts
 -----------------

@@ -5,6 +5,7 @@ import re
 import shutil
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -350,6 +351,29 @@ def test_draw_passes_at_the_error_limit():
     assert not loop_cases.draw_passes(draw_figures(25.1))
     assert not loop_cases.draw_passes(draw_figures(-25.1))
     assert not loop_cases.draw_passes(draw_figures(0.0, droops=1))
+
+
+def step_result(corner, undershoot_mv, case="step"):
+    figures = draw_figures()
+    figures["undershoot_mv"] = undershoot_mv
+    return (SimpleNamespace(corner=corner, case=case), figures, None)
+
+
+def test_judge_holds_the_undershoot_row():
+    print("loop: judge at 149.9 mV and 150.1 mV of undershoot, both orders")
+    assert loop_cases.judge([step_result("tt", 149.9)], ["tt"])[0] == []
+    for results in ([step_result("tt", 149.9), step_result("slow_cold", 150.1, "second_step")],
+                    [step_result("slow_cold", 150.1, "second_step"), step_result("tt", 149.9)]):
+        reasons, _ = loop_cases.judge(results, ["tt", "slow_cold"])
+        assert reasons == ["slow_cold second_step: undershoot 150.1 mV"]
+
+
+def test_judge_refuses_a_step_without_undershoot():
+    print("loop: judge on a step case with no undershoot figure")
+    setting, figures, trace = step_result("tt", 10.0)
+    del figures["undershoot_mv"]
+    with pytest.raises(KeyError):
+        loop_cases.judge([(setting, figures, trace)], ["tt"])
 
 
 # Refuse missing and garbled inputs

@@ -16,6 +16,7 @@ DRAW_CORNERS = ("fast_cold", "fast_hot")
 DRAWS = 40
 DRAWS_NEEDED = 38
 ERROR_LIMIT_MV = 25.0
+UNDERSHOOT_LIMIT_MV = 150.0
 SWEEP_UA = tuple(range(190, 211, 2))
 
 # Set the windows of the step sequence, in ns
@@ -484,10 +485,12 @@ def judge(results, corners):
             if point["droop_events"] > 0:
                 reasons.append(f"{corner}: {point['droop_events']} steady-state droop events at {point['load_ua']:.0f} uA")
 
-    # Require both VOUT errors after the step, the release and the second step
+    # Require both VOUT errors and the undershoot after the step, the release and the second step
     for corner in corners:
         for case in ("step", "second_step", "step_after_recovery"):
             for figures in by.get((corner, case), []):
+                if figures["undershoot_mv"] > UNDERSHOOT_LIMIT_MV:
+                    reasons.append(f"{corner} {case}: undershoot {figures['undershoot_mv']:.1f} mV")
                 for window in ("light_before", "heavy", "light_after"):
                     error = figures[f"{window}_mean_error_mv"]
                     if abs(error) > ERROR_LIMIT_MV:
