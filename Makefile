@@ -4,7 +4,7 @@ KIT ?= sky130
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := strongarm
+CELLS := strongarm ctcomp
 SCHEMATICS := strongarm ctcomp
 
 # Python environment of the project
@@ -34,7 +34,7 @@ build/layout/%_sizes.tcl: design/$(KIT)/%.toml layout/toml_to_tcl.py | $(INSTALL
 	$(PYTHON) layout/toml_to_tcl.py $< -o $@
 
 # Draw cell layouts in Magic
-build/gds/%.gds: layout/$(KIT)/%.tcl build/layout/%_sizes.tcl
+build/gds/%.gds: layout/$(KIT)/%.tcl build/layout/%_sizes.tcl $(wildcard layout/$(KIT)/lib/*.tcl)
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	cd build/layout && SIZES=$(CURDIR)/build/layout/$*_sizes.tcl GDS=$(CURDIR)/$@ \

@@ -68,11 +68,11 @@ Normal operation
 ----------------
 
 In steady state VOUT lies a few mV above VREFL, every stage is driven to one
-side, and EN_T is high. The cell draws its tail currents only, 13.2 µA at
-slow_cold and 23.5 µA at fast_hot (run 14). In a droop VOUT falls through
-VREFL along the load step's parabola, and EN_T falls 7.0 ns later at
-slow_cold. The first stage is then driven hard to one side, and the rise
-delay on the way back is the longer one, 11.8 ns at slow_cold.
+side, and EN_T is high. The cell draws its tail currents only. In a droop
+VOUT falls through VREFL along the load step's parabola, and EN_T falls after
+the fall delay. The first stage is then driven hard to one side, and the rise
+delay on the way back is the longer one. Results gives both delays and the
+current at every corner, on the schematic and on the extracted layout.
 
 Benches
 -------
@@ -105,15 +105,12 @@ each polarity per latch, and 30 fF of wire, about 122 fF in all.
        3 µV, within one run. The run stops with an error when an end of the
        window gives the wrong side.
 
-The figures of this page come from the benches on the schematic through the
-project's engine, which loads the models once per corner. The cell joins the
-signoff library with its layout, so the committed signoff configuration does
-not list it yet. In a scratch copy that listed the cell with its schematic
-only, ``signoff sim ... --schematic`` ran the three decks at tt, slow_cold and
-fast_hot and printed the same figures as run 14 to the last digit shown, and
-its 40 offset samples at tt gave a mean of 0.394 mV and a sigma of 2.200 mV,
-also as in run 14. Each kind of figure is held against a second measurement
-in ``tests/test_ctcomp_benches.py`` at tt.
+The decks are the signoff benches ``ctcomp_delay``, ``ctcomp_current`` and
+``ctcomp_offset`` of ``signoff/dldo_sky130.toml``, where they run on the
+extracted layout. The sizing runs the same decks on the schematic through the
+project's engine, which loads the models once per corner. Each kind of figure
+is held against a second measurement in ``tests/test_ctcomp_benches.py`` at
+tt.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +130,41 @@ in ``tests/test_ctcomp_benches.py`` at tt.
    * - Offset
      - 0.026 mV
      - 2.028 mV with 2 mV added in series with VOUT
+
+Layout
+------
+
+``layout/sky130/ctcomp.tcl`` draws the cell in Magic from the design file, on
+the shared procedures of ``layout/sky130/lib/`` that the strong-arm uses too.
+The script holds only the rows, the verticals, the lane plans and the ports.
+The cell is 28.3 µm by 18.5 µm, 536.5 µm², inside a closed p+ ring that is
+the only substrate tap and the only VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bottom first
+     - Devices
+   * - tail
+     - the first tail, its three devices in series
+   * - input
+     - the input pair, 18 fingers a side in drain-sharing pairs that alternate
+       between the two sides, drawn as a mirror image about the centre
+   * - stages
+     - the second tail and pair, the third pair and tail, the sink and both
+       NMOS inverter devices
+   * - PMOS, in the n-well under the n tap
+     - the second-stage loads, the first-stage loads sharing VDD on the centre
+       line above the input pair, the mirror, the source and both PMOS
+       inverter devices
+
+The series chains are drawn as one finger each, their gates 0.21 µm apart on
+uncontacted diffusion. VREFL reaches the tails through a vertical beyond
+either end of the input pair, and the first-stage outputs run on lanes one
+lane apart. The ports are labelled on metal: INN and OUT on their metal2
+verticals, INP on its metal1 lane, VDD on the n tap and VSS on the ring. A
+change of the design file redraws the cell, and a series count changed by the
+halved-tail fault still gives a clean layout with 109 devices.
 
 How the sizes are found
 -----------------------
@@ -232,10 +264,149 @@ the sizing as committed.
 Results
 -------
 
-The figures below come from the benches on the schematic of
+The schematic figures come from the benches on the schematic of
 ``design/sky130/ctcomp.toml`` in run 14, with 40 mismatch samples of the
-offset bench at each corner (seeds 1 to 40). The sigma estimate is the
-sizing's, from run 21.
+offset bench at each corner (seeds 1 to 40). The extracted figures come from
+``signoff run signoff/dldo_sky130.toml`` on the layout of this release, whose
+report is ``build/signoff/dldo_sky130/report.json``, with its own 40 samples
+at each corner. The sigma estimate is the sizing's, from run 21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fall delay, schematic / extracted
+     - Rise delay, schematic / extracted
+     - Current, schematic / extracted
+     - Offset sigma, schematic / extracted
+     - Sigma estimate
+   * - tt
+     - 5.52 / 8.40 ns
+     - 7.07 / 12.09 ns
+     - 18.3 / 18.3 µA
+     - 2.20 / 2.59 mV
+     - 2.43 mV
+   * - slow_cold
+     - 7.02 / 10.88 ns
+     - 11.79 / 21.03 ns
+     - 13.2 / 13.2 µA
+     - 1.89 / 2.14 mV
+     - 2.01 mV
+   * - fast_hot
+     - 5.24 / 7.86 ns
+     - 5.51 / 8.87 ns
+     - 23.5 / 23.5 µA
+     - 2.50 / 2.95 mV
+     - 2.84 mV
+
+The offset without mismatch is 0.03 mV at tt on both views. Extraction adds
+93.3 fF of wiring capacitance (``ctcomp.wiring_fF``) and the junction areas
+that the schematic leaves out.
+
+Signoff rows
+~~~~~~~~~~~~
+
+The project's own rows in ``signoff/dldo_sky130.toml`` judge the extracted
+cell at tt, slow_cold and fast_hot against the loop model's targets and the
+cell's share of the quiescent budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst corner
+     - Result
+   * - ctcomp_current
+     - at most 25 µA
+     - fast_hot, 23.5 µA
+     - met, and binding
+   * - ctcomp_fall
+     - at most 4 ns
+     - slow_cold, 10.88 ns
+     - missed, printed as a stretch row
+   * - ctcomp_rise
+     - at most 4 ns
+     - slow_cold, 21.03 ns
+     - missed, printed as a stretch row
+   * - ctcomp_offset_sigma
+     - sigma at most 1.4 mV over 40 samples
+     - fast_hot, 2.95 mV
+     - missed, printed as a stretch row
+
+The three missed rows are stretch rows because the locked pending list takes
+no new row, and a missed binding row would end every run in FAIL. Their
+misses stand in the pending row ``ortdroopsizer:command:size``, and each run
+prints them. A row is made binding once the cell meets it.
+
+Where the extracted delays come from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Copies of the signoff deck at slow_cold were run on the extracted netlist of
+the first layout (attempt 1 below) with parts of the parasitics removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Fall delay
+     - Rise delay
+   * - extracted, as signed off (first layout)
+     - 10.96 ns
+     - 21.53 ns
+   * - without the wiring capacitors
+     - 7.94 ns
+     - 15.03 ns
+   * - without the junction areas and perimeters
+     - 10.12 ns
+     - 18.21 ns
+   * - without both, the schematic's devices
+     - 7.02 ns
+     - 11.79 ns
+
+Wiring costs most. The later stages run on a few µA, so each fF there
+counts. In the first layout, removing the 3.7 fF of wiring on out_4, the
+node before the inverters, took 1.3 ns off the fall, and the first-stage
+outputs carried about 12 fF each. The sizing sees neither the wiring nor the
+junctions. Three layouts were tried at slow_cold with ``signoff extract``
+and the delay deck, and the second is the one committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout attempt
+     - Fall delay
+     - Rise delay
+   * - 1, first-stage outputs on a twist of neighbouring lanes
+     - 10.96 ns
+     - 21.53 ns
+   * - 2, the same outputs one empty lane apart
+     - 10.88 ns
+     - 21.03 ns
+   * - 3, as 2 with the tails moved left and the sink beside the inverters
+     - 10.92 ns
+     - 20.97 ns
+
+No floorplan can recover the 3 ns that the wiring adds. The delay targets
+need a resize that counts the wiring and junction capacitance of this
+layout.
+
+The offset moves with the draw, not with the layout. The full extracted
+netlist and the same netlist without wiring and junctions give the same
+offset for seeds 1, 2 and 3 (2.654, 0.673 and 3.362 mV at tt). Signoff
+numbers the extracted devices in another order than the schematic's, so seed
+N draws other values for each device. The two sets of 40 samples differ by
+18% at most, within the ±22% that a 40-sample sigma carries at 95%
+confidence.
+
+Skewed process corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+Copies of the signoff delay deck were run on the extracted netlist with the
+kit's sf and fs parameter sets, high R and C, at both temperature and supply
+ends. At sf the cell fails as its schematic does: EN_T stays low and the deck
+stops with "EN_T did not fall once and rise once" at 0 °C with 0.95 V and
+1.05 V and at 85 °C with 0.95 V.
 
 .. list-table::
    :header-rows: 1
@@ -243,41 +414,36 @@ sizing's, from run 21.
    * - Corner
      - Fall delay
      - Rise delay
-     - Current
-     - Offset without mismatch
-     - Offset sigma, 40 samples
-     - Sigma estimate
-   * - tt
-     - 5.52 ns
-     - 7.07 ns
-     - 18.3 µA
-     - 0.03 mV
-     - 2.20 mV
-     - 2.43 mV
-   * - slow_cold
-     - 7.02 ns
-     - 11.79 ns
-     - 13.2 µA
-     - 0.06 mV
-     - 1.89 mV
-     - 2.01 mV
-   * - fast_hot
-     - 5.24 ns
-     - 5.51 ns
-     - 23.5 µA
-     - −0.26 mV
-     - 2.50 mV
-     - 2.84 mV
+   * - sf, 85 °C, 1.05 V
+     - 7.96 ns
+     - 13.09 ns
+   * - fs, 0 °C, 0.95 V
+     - 10.50 ns
+     - 12.29 ns
+   * - fs, 0 °C, 1.05 V
+     - 10.26 ns
+     - 11.15 ns
+   * - fs, 85 °C, 0.95 V
+     - 11.68 ns
+     - 12.35 ns
+   * - fs, 85 °C, 1.05 V
+     - 11.28 ns
+     - 10.79 ns
 
-The current meets the 25 µA budget at fast_hot. Both delays miss the 4 ns
-target at slow_cold, and the offset sigma misses 1.4 mV at every corner. The
-estimate lies 9% to 14% above the measured sigma.
+fs at 85 °C and 0.95 V gives the slowest fall of every case run, 0.8 ns more
+than slow_cold.
 
-The loop model was run with these figures in place of the targets (run 17,
-loop design ``study/sky130/ctcomp/schematic.toml``). It accepts the design at
-every corner. The undershoot rises to 105.7 mV at slow_cold, against 66.0 mV
-with the 4 ns targets, and 39 of 40 offset draws still pass at fast_hot and at
-fast_cold with a ctcomp sigma of 2.5 mV.
+Loop model with the extracted figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run 23 (loop design ``study/sky130/ctcomp/extracted.toml``) runs the loop
+model with the extracted delays and a ctcomp sigma of 2.95 mV. It does not
+accept the design. The undershoot of the step case reaches 155.8 mV at
+slow_cold, above the 150 mV row, and 149.3 mV at tt with VIN = 0.95 V. With
+the schematic delays it was 105.7 mV (run 17), about 13 mV for each added ns
+of fall delay. Every VOUT error and 39 of 40 offset draws at fast_hot and at
+fast_cold still pass. The tile's undershoot row therefore depends on a faster
+droop comparator.
 
 Noise
 -----
@@ -344,8 +510,9 @@ was written.
 Limits of this release
 ----------------------
 
-The cell is not laid out, so no extracted figure exists and no signoff row
-judges it yet. The delay targets and the offset target are not met on the
-schematic. The loop model accepts the figures that were reached, but the
-tile's load-step and Monte Carlo benches must confirm them. The corners
-fast_cold and tt at 0.95 V were not simulated at cell level.
+The extracted cell meets its current at every corner and misses both delay
+targets and the offset target. With its extracted delays the loop model
+predicts an undershoot above the 150 mV row at slow_cold. At the kit's sf
+corner EN_T is stuck low, and fs at 85 °C is slower than slow_cold. The
+corners fast_cold and tt at 0.95 V were not simulated on the extracted cell,
+and the offset and current were not simulated at sf and fs.

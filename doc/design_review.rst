@@ -297,8 +297,11 @@ it is built, as the plan now states it.
        of 2.50 mV at fast_hot over 40 samples on its schematic (run 14 of
        its benches). The loop model with that sigma on the ctcomp and 1.4 mV
        on each strong-arm still passes 39 of 40 draws at fast_hot and at
-       fast_cold (run 17 of ortdroopsizer loop). The mismatch run of the
-       tile is not built yet, and the budget is pending with mc_yield.
+       fast_cold (run 17 of ortdroopsizer loop). On the extracted layout
+       the ctcomp's sigma is 2.95 mV at fast_hot over 40 samples of
+       another draw, and with that sigma the model again passes 39 of 40
+       draws at both corners (run 23). The mismatch run of the tile is not
+       built yet, and the budget is pending with mc_yield.
    * - 4
      - At the slow corner the full switch bank alone has about 24 ohm, which
        leaves only about 1 ohm of the dropout for the straps, not the 12 ohm

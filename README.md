@@ -2,7 +2,7 @@
 
 ortdroopsizer is a coarse-fine, react-then-write digital low-dropout regulator that feeds the always-on wake-up receiver from a 1.0 V rail, and the Python tool that sizes, characterises and signs it off. The regulator is laid out on SKY130 first and on SG13G2 in the next release.
 
-This release holds the strong-arm comparator, carried through the whole chain: equation-first sizing refined by Optuna on batch ngspice, a Jinja2 schematic template for both kits, a Magic layout with a substrate guard ring, an offset bench, and sign-off of its DRC, LVS, extraction and offset rows. It also holds a closed-loop behavioural model of the regulator on SKY130, which settles the control rules and writes the targets of the next blocks, and the droop comparator, sized on one sizing flow with the strong-arm and characterised on its schematic. The rest of the tile is listed as open in `signoff/pending`.
+This release holds the strong-arm comparator, carried through the whole chain: equation-first sizing refined by Optuna on batch ngspice, a Jinja2 schematic template for both kits, a Magic layout with a substrate guard ring, an offset bench, and sign-off of its DRC, LVS, extraction and offset rows. It also holds a closed-loop behavioural model of the regulator on SKY130, which settles the control rules and writes the targets of the next blocks, and the droop comparator, sized on one sizing flow with the strong-arm, laid out and signed off for DRC, LVS, extraction and its current, with its delay and offset rows printed while they are missed. Both comparators are drawn on one library of Magic procedures in `layout/sky130/lib/`. The rest of the tile is listed as open in `signoff/pending`.
 
 ## What you need
 
@@ -57,7 +57,7 @@ Kits are `sky130` and `ihp-sg13g2`. Any other name stops the command with an err
 | `src/ortdroopsizer/` | The package: kit table, specification, device data, engine, templates and block equations |
 | `spec/` | Operating conditions, which read their rows from the locked limits |
 | `design/KIT/` | Chosen sizes and device data, read by netlists, layouts and benches, and on SKY130 the switch tables and the loop design that the loop model reads and the block targets that it writes |
-| `layout/` | Magic Tcl layouts |
+| `layout/` | Magic Tcl layouts, and in `layout/sky130/lib/` the procedures that every cell is drawn with |
 | `benches/KIT/` | Sign-off benches |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `study/` | Loop designs of the rejected attempts and of the sensitivity runs, which you run with `ortdroopsizer loop --design`, and the reports behind the droop comparator's figures |

@@ -21,6 +21,8 @@ ortdroopsizer.runs. Run folders themselves are not committed.
 | `run_16.md` | The delay and current benches on a copy with `tests/faults/ctcomp_tail_halved.patch` applied, `--samples 0` |
 | `run_17.md` | `ortdroopsizer loop --kit sky130 --design study/sky130/ctcomp/schematic.toml` |
 | `run_18.md` | `ortdroopsizer loop --kit sky130 --design study/sky130/ctcomp/tail_halved.toml` |
+| `run_23.md` | `ortdroopsizer loop --kit sky130 --design study/sky130/ctcomp/extracted.toml` |
 
-`schematic.toml` and `tail_halved.toml` are loop designs that differ from design/sky130/loop.toml
-only in the comparator's delays, their corner scales and its offset sigma.
+`schematic.toml`, `tail_halved.toml` and `extracted.toml` are loop designs that differ from
+design/sky130/loop.toml only in the comparator's delays, their corner scales and its offset sigma.
+`extracted.toml` takes them from the signoff run on the extracted layout.
