@@ -154,17 +154,17 @@ the only substrate tap and the only VSS.
      - the second tail and pair, the third pair and tail, the sink and both
        NMOS inverter devices
    * - PMOS, in the n-well under the n tap
-     - the second-stage loads, the first-stage loads sharing VDD on the centre
-       line above the input pair, the mirror, the source and both PMOS
-       inverter devices
+     - the second-stage loads, the first-stage loads, which share VDD near
+       the middle of the row above the input pair, the mirror, the source and
+       both PMOS inverter devices
 
 The series chains are drawn as one finger each, their gates 0.21 µm apart on
 uncontacted diffusion. VREFL reaches the tails through a vertical beyond
 either end of the input pair, and the first-stage outputs run on lanes one
-lane apart. The ports are labelled on metal: INN and OUT on their metal2
-verticals, INP on its metal1 lane, VDD on the n tap and VSS on the ring. A
-change of the design file redraws the cell, and a series count changed by the
-halved-tail fault still gives a clean layout with 109 devices.
+lane apart. INN and OUT are labelled on their metal2 verticals, INP on its
+metal1 lane, VDD on the n tap and VSS on the ring. A change of the design
+file redraws the cell. In a scratch copy with the halved-tail fault applied,
+the redrawn cell passed signoff's DRC and LVS with 109 devices.
 
 How the sizes are found
 -----------------------
@@ -387,17 +387,17 @@ and the delay deck, and the second is the one committed.
      - 10.92 ns
      - 20.97 ns
 
-No floorplan can recover the 3 ns that the wiring adds. The delay targets
-need a resize that counts the wiring and junction capacitance of this
-layout.
+The three floorplans moved the delays by less than 0.6 ns, against the 3 ns
+to 6 ns that the wiring adds. The delay targets need a resize that counts the
+wiring and junction capacitance of this layout.
 
 The offset moves with the draw, not with the layout. The full extracted
 netlist and the same netlist without wiring and junctions give the same
-offset for seeds 1, 2 and 3 (2.654, 0.673 and 3.362 mV at tt). Signoff
-numbers the extracted devices in another order than the schematic's, so seed
-N draws other values for each device. The two sets of 40 samples differ by
-18% at most, within the ±22% that a 40-sample sigma carries at 95%
-confidence.
+offset for seeds 1, 2 and 3 (2.654, 0.673 and 3.362 mV at tt). What is left
+between the stripped netlist and the schematic is the order and the names of
+the devices, under which the same seed draws other values for each device.
+The two sets of 40 samples differ by 18% at most, within the ±22% that a
+40-sample sigma carries at 95% confidence.
 
 Skewed process corners
 ~~~~~~~~~~~~~~~~~~~~~~
