@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ortdroopsizer import cli, loop, loop_cases, switches
+from ortdroopsizer import cli, loop, loop_cases, spec as spec_module, switches
 from ortdroopsizer.loop import LoopError
 from ortdroopsizer.switches import SwitchError
 
@@ -366,6 +366,14 @@ def test_judge_holds_the_undershoot_row():
                     [step_result("slow_cold", 150.1, "second_step"), step_result("tt", 149.9)]):
         reasons, _ = loop_cases.judge(results, ["tt", "slow_cold"])
         assert reasons == ["slow_cold second_step: undershoot 150.1 mV"]
+
+
+def test_judge_limits_are_the_locked_rows():
+    print("loop: the model's undershoot and VOUT error limits against the locked table")
+    rows = {row.name: row for row in spec_module.load(ROOT / SPEC, "sky130", ROOT).rows}
+    assert rows["undershoot"].maximum == loop_cases.UNDERSHOOT_LIMIT_MV
+    for name in ("vout_error_light", "vout_error_heavy"):
+        assert (rows[name].minimum, rows[name].maximum) == (-loop_cases.ERROR_LIMIT_MV, loop_cases.ERROR_LIMIT_MV)
 
 
 def test_judge_refuses_a_step_without_undershoot():

@@ -68,16 +68,7 @@ proc draw_ring {bottom top} {
         [list -$ring(outer) $bottom -$ring(inner) $top] \
         [list $ring(inner) $bottom $ring(outer) $top]]
     foreach side $sides {
-        lassign $side x0 y0 x1 y1
-        rect psubdiff $x0 $y0 $x1 $y1
-        rect locali $x0 $y0 $x1 $y1
-        rect metal1 $x0 $y0 $x1 $y1
-    }
-    set inset $rule(tap_contact_inset)
-    foreach side $sides {
-        lassign $side x0 y0 x1 y1
-        rect psubdiffcont [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-        rect viali [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+        draw_tap psubdiff psubdiffcont {*}$side
     }
 }
 
