@@ -8,7 +8,10 @@ from pathlib import Path
 
 # Name the parts each layout reads
 PARTS = {
-    "strongarm": ("tail", "input_p", "input_n", "latch_n", "latch_p", "reset", "buffer_n", "buffer_p"),
+    "strongarm": (
+        "clock_n", "clock_p", "tail", "input_p", "input_n", "reset", "latch_tail", "latch_p", "latch_n", "release",
+        "inverter_n", "inverter_p", "buffer_n", "buffer_p",
+    ),
     "ctcomp": (
         "tail_1", "input_p", "input_n", "load_1", "tail_2", "input_2", "load_2", "tail_3", "input_3",
         "mirror", "sink", "source", "inverter_n_1", "inverter_p_1", "inverter_n_2", "inverter_p_2",

@@ -243,7 +243,7 @@ def test_netlist_error_stops_the_run(tmp_path):
 def test_strongarm_two_candidates_on_sky130(tmp_path):
     print("engine: sky130 strong-arm, 2 candidates at tt")
     kit = get_kit("sky130")
-    sizes = read_design(ROOT / "design" / "sky130" / "strongarm.toml")
+    sizes = read_design(Path(__file__).parent / "cases" / "strongarm" / "design.toml")
     sizes["input_p"].w_finger = sizes["input_n"].w_finger = "w_input"
     body = (CASES / "strongarm_bench.sp").read_text()
     analysis = [

@@ -172,6 +172,13 @@ ROWS = [
            "part single has no partner in the mirror"),
     *missing("mirror_half", "mirror_half {{region a}} {a a}"),
 
+    *ok("mirror_elements", "reversed", "mirror_elements {{region a} {gate g single} {region b} break} {a A b B g G} "
+        "{single double}", "break {region B {}} {gate G double} {region A {}}"),
+    *ok("mirror_elements", "drops_centre", "mirror_elements {{region a {} centre}} {a A} {}", "{region A {}}"),
+    *fails("mirror_elements", "no_net_partner", "mirror_elements {{region a}} {b B} {}",
+           "net a has no partner in the mirror"),
+    *missing("mirror_elements", "mirror_elements {{region a}} {a A}"),
+
     *ok("place", "centred", "lmap element [place {{region s} {gate g single} {region d}}] "
         "{list [dict get $element kind] [dict get $element x0] [dict get $element x1]}",
         "{region -490 -175} {gate -175 175} {region 175 490}"),
@@ -185,6 +192,11 @@ ROWS = [
         "{a a b b g g} {single single}]] {list [dict get $element kind] [dict get $element x0] [dict get $element x1]}",
         "{region -1115 -800} {gate -800 -450} {region -450 -135} {break -135 135} {region 135 450} {gate 450 800} "
         "{region 800 1115}"),
+    *ok("place", "centre_mark", "lmap element [place {{region s} {gate g single} {region d {} centre} "
+        "{gate g single} {region s}}] {list [dict get $element kind] [dict get $element x0] [dict get $element x1]}",
+        "{region -835 -520} {gate -520 -170} {region -170 170} {gate 170 520} {region 520 835}"),
+    *fails("place", "two_centres", "place {{region a {} centre} {gate g single} {region b} {break centre}}",
+           "row has more than one centre"),
     *fails("place", "unknown_kind", "place {{hole x}}", "row element 'hole x' is of no known kind"),
     *missing("place", "place"),
 
@@ -202,6 +214,10 @@ ROWS = [
         set element [lindex [dict get $row elements] 2]
         list [dict get $element shapes] [dict get $element contact_low] [dict get $element contact_high]
         """, "{{-170 -300 170 300} {-170 -500 95 500}} -240 240"),
+    *ok("fill_row", "tied_gate", """
+        set row [fill_row tie p [place {{region VDD} {gate VDD single} {region VDD}}] down {VDD rail}]
+        lmap element [dict get $row elements] {dict get $element side}
+        """, "rail rail rail"),
     *fails("fill_row", "polarity", "fill_row r q [place {{region s} {gate g single} {region d}}] down {s up d up}",
            "row r: polarity q is neither n nor p"),
     *fails("fill_row", "gate_side", "fill_row r n [place {{region s} {gate g single} {region d}}] left {s up d up}",
@@ -240,6 +256,10 @@ ROWS = [
         list [measure pfetlvt] [measure pdiff] [measure poly] [measure locali,viali] \\
             [measure locali,viali {-500 -2000 -200 3000}]
         """, "{-175 500 175 1500} {-490 500 490 1500} {-175 350 175 2170} {-430 -85 430 2500} {-430 480 -260 2500}"),
+    *ok("draw_row", "tied_gate", """
+        draw_row [device_row tie p {{single VDD VDD VDD}} down {VDD rail}] 0 {{} {}} {{} {}} {ring -1500 tap 1500}
+        list [measure poly] [measure polycont] [measure locali {-100 600 100 1600}] [measure viali]
+        """, "{-175 -650 175 990} {-85 735 85 905} {-85 650 85 1500} none"),
     *fails("draw_row", "unknown_side", """
         set row [device_row r n {{single g s d}} down {s up d left}]
         draw_row $row 0 {{{{s 145 545}}} {800}} {{{{g -200 200}}} {-900}} {ring -1500 tap 1500}
@@ -297,6 +317,79 @@ PAIRS = [
     *fails("pair_row", "word_count", "set ::fingers(left) wide\n"
            "pair_row {part left gate gp drain dp} {part right gate gn drain dn} c", "'wide' is not a whole number"),
     *missing("pair_row", "pair_row {part left gate gp drain dp} {part right gate gn drain dn}"),
+
+    *ok("centroid_units", "orders", "list [centroid_units 4] [centroid_units 6] [centroid_units 3]",
+        "{{p 2} {n 2} {n 2} {p 2}} {{p 1} {n 2} {p 2} {n 2} {p 2} {n 2} {p 1}} {{p 1} {n 2} {p 2} {n 1}}"),
+    *ok("centroid_units", "twelve", "centroid_units 12",
+        "{p 2} {n 2} {n 2} {p 2} {p 2} {n 2} {n 2} {p 2} {p 2} {n 2} {n 2} {p 2}"),
+    *ok("centroid_units", "two", "centroid_units 2", "{p 1} {n 2} {p 1}"),
+    *fails("centroid_units", "no_finger", "centroid_units 0", "fingers '0' is not a whole number of at least 1"),
+    *missing("centroid_units", "centroid_units"),
+    *garbled_count("centroid_units", "centroid_units COUNT"),
+
+    *ok("centroid_row", "even", "centroid_row {part left gate gp drain dp} {part right gate gn drain dn} c",
+        "{region dp} {gate gp left} {region c} {gate gn right} {region dn {} centre} {gate gn right} {region c} "
+        "{gate gp left} {region dp}"),
+    *ok("centroid_row", "odd", "centroid_row {part odd gate gp drain dp} {part odd gate gn drain dn} c",
+        "{region dp} {gate gp odd} {region c} {break centre} {region c {}} {gate gn odd} {region dn {}}"),
+    *fails("centroid_row", "unequal", "centroid_row {part odd gate gp drain dp} {part right gate gn drain dn} c",
+           "a common-centroid pair needs the same count on both sides"),
+    *fails("centroid_row", "no_drain", "centroid_row {part left gate gp} {part right gate gn drain dn} c",
+           "pair half p has no drain"),
+    *fails("centroid_row", "series_part", "centroid_row {part stacked gate gp drain dp} "
+           "{part stacked gate gn drain dn} c", "part stacked: a pair row draws one device per finger"),
+    *missing("centroid_row", "centroid_row {part left gate gp drain dp} {part right gate gn drain dn}"),
+
+    *ok("flank", "breaks", "flank {{region a} {gate g single} {region b}} {{region c} {gate h double} {region c}} "
+        "{a A b B g G} {single single}",
+        "{region a} {gate g single} {region b} break {region c} {gate h double} {region c} break {region B {}} "
+        "{gate G single} {region A {}}"),
+    *ok("flank", "shared", "flank {{region a} {gate g single} {region c}} {{region c} {gate h double} {region c}} "
+        "{a A c c g G} {single single}",
+        "{region a} {gate g single} {region c} {gate h double} {region c} {gate G single} {region A {}}"),
+    *fails("flank", "no_partner", "flank {{region a}} {{region c}} {} {}", "net a has no partner in the mirror"),
+    *missing("flank", "flank {{region a}} {{region c}} {a A}"),
+
+    *ok("nest_pair", "even", "nest_pair {part left gate gp drain dp} {part right gate gn drain dn} c "
+        "{{region x} {gate gx single} {region y}}",
+        "{region dp} {gate gp left} {region c} {gate gn right} {region dn} break {region x} {gate gx single} "
+        "{region y} break {region dn {}} {gate gn right} {region c {}} {gate gp left} {region dp {}}"),
+    *ok("nest_pair", "odd", "nest_pair {part odd gate gp drain dp} {part odd gate gn drain dn} c "
+        "{{region x} {gate gx single} {region y}}",
+        "{region dp} {gate gp odd} {region c} break {region x} {gate gx single} {region y} break {region c {}} "
+        "{gate gn odd} {region dn {}}"),
+    *fails("nest_pair", "unequal", "nest_pair {part odd gate gp drain dp} {part right gate gn drain dn} c {{region x}}",
+           "a nested pair needs the same count on both sides"),
+    *fails("nest_pair", "no_gate", "nest_pair {part left drain dp} {part right gate gn drain dn} c {{region x}}",
+           "pair half p is not a dict of part, gate and drain"),
+    *fails("nest_pair", "word_count", "set ::fingers(left) wide\n"
+           "nest_pair {part left gate gp drain dp} {part left gate gn drain dn} c {{region x}}",
+           "'wide' is not a whole number"),
+    *missing("nest_pair", "nest_pair {part left gate gp drain dp} {part right gate gn drain dn} c"),
+
+    *ok("dummy_ends", "break", "dummy_ends {{region s} {gate g single} {region d}} VSS narrow single",
+        "{region VSS} {gate VSS narrow} {region VSS} break {region s} {gate g single} {region d} break "
+        "{region VSS} {gate VSS single} {region VSS}"),
+    *ok("dummy_ends", "shared", "dummy_ends {{region VSS} {gate g single} {region VSS}} VSS single single",
+        "{region VSS} {gate VSS single} {region VSS} {gate g single} {region VSS} {gate VSS single} {region VSS}"),
+    *fails("dummy_ends", "no_size", "dummy_ends {{region s}} VSS absent single", "part absent has no size"),
+    *fails("dummy_ends", "no_elements", "dummy_ends {} VSS single single", "a row without elements takes no dummies"),
+    *missing("dummy_ends", "dummy_ends {{region s}} VSS single"),
+
+    # Compare centroids of both orders
+    # The alternating pair of pair_row puts each side's gates 0.97 um off the centre, and the common-centroid
+    # pair puts both on it.
+    *ok("gate_centroid", "alternating", "set row [pair_fixture]\n"
+        "list [gate_centroid $row left gp] [gate_centroid $row right gn]", "-970.0 970.0"),
+    *ok("gate_centroid", "common_centroid", """
+        set row [fill_row pair n [place [centroid_row {part left gate gp drain dp} {part right gate gn drain dn} c]] \\
+            down {c down dp up dn up}]
+        list [gate_centroid $row left gp] [gate_centroid $row right gn] \\
+            [lmap element [dict get $row elements] {if {[dict get $element kind] ne "gate"} continue
+                dict get $element centre}]
+        """, "0.0 0.0 {-1035 -345 345 1035}"),
+    *fails("gate_centroid", "no_gate", "gate_centroid [pair_fixture] left gx", "row pair has no gate of left on gx"),
+    *missing("gate_centroid", "gate_centroid [pair_fixture] left"),
 ]
 
 # Check lanes and verticals
@@ -324,9 +417,11 @@ LANES = [
     *garbled("net_segments", "net_segments a {{a SIZE}} lane"),
 
     *ok("twist_lanes", "pair", "twist_lanes {{dp -970} {dn 970}} dp dn dp",
-        "{{dp -1170 -300} {dn -130 1170}} {{dn -530 130} {dp 300 700}}"),
+        "{{dp -1170 -300} {dn -160 1170}} {{dn -530 160} {dp 300 700}}"),
     *ok("twist_lanes", "nearest_pin", "twist_lanes {{a -445} {b 445}} a b a",
-        "{{a -700 -300} {b -130 645}} {{b -530 130} {a 300 700}}"),
+        "{{a -700 -300} {b -160 645}} {{b -530 160} {a 300 700}}"),
+    *ok("twist_lanes", "centre_pin_of_other_net", "twist_lanes {{a -1000} {b 0}} a b a",
+        "{{a -1200 -300} {b -160 530}} {{b -530 160} {a 300 700}}"),
     *fails("twist_lanes", "pin_near_centre", "twist_lanes {{a -440} {b 445}} a b a",
            "net a has a pin at x = -440 nm, too near the centre to swap lanes"),
     *fails("twist_lanes", "unknown_bridge", "twist_lanes {{a -1000} {b 1000}} a b c", "twist bridge c is neither a nor b"),
@@ -351,7 +446,7 @@ LANES = [
     *ok("lane_plan", "pack", "lane_plan [device_row r n {{double g s d}} up {s down d down}] down {{pack s d}}",
         "lanes {{{s -890 890}} {{d -200 200}}} twists {}"),
     *ok("lane_plan", "twist", "lane_plan [pair_fixture] up {{twist dp dn dp}}",
-        "lanes {{{dp -1170 -300} {dn -130 1170}} {{dn -530 130} {dp 300 700}}} twists {{0 dp dn dp}}"),
+        "lanes {{{dp -1170 -300} {dn -160 1170}} {{dn -530 160} {dp 300 700}}} twists {{0 dp dn dp}}"),
     *fails("lane_plan", "unknown_mode", "lane_plan [device_row r n {{double g s d}} up {s down d down}] down "
            "{{wide d}}", "lane spec 'wide d' is of no known mode"),
     *fails("lane_plan", "unplanned_net", "lane_plan [device_row r n {{double g s d}} up {s down d down}] down "
@@ -397,8 +492,8 @@ LANES = [
         """, "{865 370 1125 630} a,995"),
     *ok("draw_lanes", "twist", """
         draw_lanes [dict create lanes [twist_lanes {{dp -970} {dn 970}} dp dn dp] twists {{0 dp dn dp}}] {0 400}
-        list [measure metal1] [measure metal1 {-295 -1000 -135 1000}] [measure via1] [measure metal2]
-        """, "{-1170 -130 1170 530} {-295 270 -135 530} {-630 -130 630 530} {-630 -160 630 560}"),
+        list [measure metal1] [measure metal1 {-295 -1000 -165 1000}] [measure via1] [measure metal2]
+        """, "{-1170 -130 1170 530} {-295 270 -165 530} {-630 -130 630 530} {-630 -160 630 560}"),
     *fails("draw_lanes", "no_height", "draw_lanes {lanes {{{a 0 100}}} twists {}} {}", "1 lanes have 0 heights"),
     *missing("draw_lanes", "draw_lanes {lanes {{{a 0 100}}} twists {}}"),
     *garbled("draw_lanes", "draw_lanes {lanes {{{a -1000 1000}}} twists {}} {SIZE}", word="non-numeric string",
@@ -556,6 +651,14 @@ TAPS = [
         """, "14995 -500 16000 500"),
     *fails("draw_ring_arms", "at_latchup", "set ::ring(outer) 16000\n"
            "draw_ring_arms {name wide x0 -14600 x1 14600 low -500 high 500} 0",
+           "row wide reaches 15.0 um from its substrate tap"),
+    *ok("draw_ring_arms", "over_floor", """
+        set ::ring(outer) 16000
+        draw_ring_arms {name wide x0 -14600 x1 14600 low -500 high 500} 14000 -495
+        measure psubdiff {0 13000 20000 15000}
+        """, "15000 13500 16000 14500"),
+    *fails("draw_ring_arms", "above_floor", "set ::ring(outer) 16000\n"
+           "draw_ring_arms {name wide x0 -14600 x1 14600 low -500 high 500} 14000 -500",
            "row wide reaches 15.0 um from its substrate tap"),
     *fails("draw_ring_arms", "not_sized", "draw_ring_arms [single_row] 0", 'can\'t read "ring(outer)"'),
     *missing("draw_ring_arms", "draw_ring_arms [single_row]"),

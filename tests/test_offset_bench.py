@@ -1,4 +1,4 @@
-"""Strong-arm offset bench, bisection against ramp."""
+"""Comparator offset bench, bisection against ramp."""
 
 import math
 import os
@@ -11,11 +11,15 @@ from pathlib import Path
 
 import pytest
 
+from ortdroopsizer.blocks import strongarm, strongarm_benches
+from ortdroopsizer.netlist import render as render_netlist
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "offset"
 BISECTION_DECK = ROOT / "benches" / "sky130" / "offset.sp"
 RAMP_DECK = ROOT / "benches" / "sky130" / "offset_ramp.sp"
-NETLIST = ROOT / "build" / "netlist" / "strongarm.spice"
+DESIGN = Path(__file__).parent / "cases" / "strongarm" / "design.toml"
+NETLIST_NAME = "strongarm.spice"
 
 # Fixed mismatch samples
 SEEDS = [11, 14]
@@ -78,7 +82,7 @@ def header(seed, section="tt_mm", temp=27, vdd=1.0):
         f".option seed={seed}",
         f".temp {temp}",
         f".param vdd={vdd}",
-        f".include {NETLIST.name}",
+        f".include {NETLIST_NAME}",
     ]
 
 
@@ -96,15 +100,14 @@ def centre_ramp(deck, centre_mv):
     return narrowed
 
 
-def prepare_folder(folder):
+def prepare_folder(folder, netlist):
     """Run folder with the comparator netlist and the kit's ngspice start-up lines."""
     spinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "spinit")
     assert spinit.is_file(), f"kit start-up file {spinit} is missing"
     folder.mkdir(parents=True, exist_ok=True)
 
     # Copy the netlist once
-    # Both methods then see the same sizes, even when the sizer rewrites the build netlist meanwhile.
-    shutil.copyfile(NETLIST, folder / NETLIST.name)
+    shutil.copyfile(netlist, folder / NETLIST_NAME)
 
     # Start ngspice as the kit asks
     # Its compatibility mode changes the mismatch draw of a seed, and signoff's
@@ -132,13 +135,15 @@ def simulate(folder, name, text):
 
 
 @pytest.fixture(scope="module")
-def netlist():
-    """Schematic netlist of the comparator, built when it is missing."""
-    if not NETLIST.is_file():
-        print("offset: building netlists")
-        subprocess.run(["make", "netlists", f"PYTHON={sys.executable}"], cwd=ROOT, check=True)
-    assert NETLIST.is_file(), f"{NETLIST} was not built"
-    return NETLIST
+def netlist(tmp_path_factory):
+    """Schematic netlist of the test design of the double-tail parts.
+
+    The build netlist is rendered from the design file, which may still hold another part list.
+    """
+    path = tmp_path_factory.mktemp("netlist") / NETLIST_NAME
+    path.write_text(render_netlist("sky130", "strongarm", strongarm.read_design(DESIGN)))
+    print(f"offset: rendered {path} from {DESIGN}")
+    return path
 
 
 # Parser
@@ -229,7 +234,7 @@ def test_ramp_centring_needs_its_line():
 
 @pytest.mark.parametrize("seed", SEEDS)
 def test_methods_agree(seed, netlist, tmp_path):
-    folder = prepare_folder(tmp_path / f"seed_{seed}")
+    folder = prepare_folder(tmp_path / f"seed_{seed}", netlist)
     print(f"offset: run folder {folder}")
 
     # Search the trip point
@@ -252,11 +257,11 @@ def test_methods_agree(seed, netlist, tmp_path):
 
 
 @pytest.mark.parametrize("end, line, narrowed_line, message", [
-    ("low", "let low = -0.05", "let low = 0.01", "OUTP rises at the low end"),
-    ("high", "let high = 0.05", "let high = -0.01", "OUTN rises at the high end"),
+    ("low", "let low = -0.050000", "let low = 0.010000", "the low end gives no OUTN decision"),
+    ("high", "let high = 0.050000", "let high = -0.010000", "the high end gives no OUTP decision"),
 ])
 def test_bisection_stops_outside_its_range(end, line, narrowed_line, message, netlist, tmp_path):
-    folder = prepare_folder(tmp_path / f"narrow_{end}")
+    folder = prepare_folder(tmp_path / f"narrow_{end}", netlist)
 
     # Move one end past the trip point
     # Without mismatch the symmetric comparator trips at zero, whatever its sizes.
@@ -273,10 +278,10 @@ def test_bisection_stops_outside_its_range(end, line, narrowed_line, message, ne
 
 
 def test_bisection_settles_on_a_balanced_middle(netlist, tmp_path):
-    folder = prepare_folder(tmp_path / "balanced")
+    folder = prepare_folder(tmp_path / "balanced", netlist)
 
     # Search a comparator without mismatch at slow_cold
-    # Its first middle is exactly its trip point, where the latch is still balanced after 20 ns.
+    # Its first middle is exactly its trip point, where the latch is still balanced when the outputs are read.
     print("offset: nominal models at slow_cold, bisection")
     code, log = simulate(folder, "bisection", render(BISECTION_DECK.read_text(), 1, section="ss", temp=0, vdd=0.95))
 
@@ -285,3 +290,80 @@ def test_bisection_settles_on_a_balanced_middle(netlist, tmp_path):
     offset_mv = read_figure(log, "offset_mv")
     print(f"offset: balanced comparator trips at {offset_mv:.4f} mV")
     assert abs(offset_mv) < 0.05
+
+
+# Deck generator
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A project folder holding the files that the deck generator reads."""
+    for name in ("spec/wur_supply.toml", "signoff/dldo_sky130.limits.toml"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    return tmp_path
+
+
+def generate(root, kit="sky130"):
+    return subprocess.run([sys.executable, "-m", "ortdroopsizer.blocks.strongarm_benches", "--kit", kit,
+                           "--root", str(root)], capture_output=True, text=True, cwd=root)
+
+
+def test_generator_writes_the_committed_deck(project):
+    print("offset: generator against benches/sky130/offset.sp")
+    result = generate(project)
+    assert result.returncode == 0, result.stderr
+    written = project / "benches" / "sky130" / "offset.sp"
+    assert f"wrote {written}" in result.stdout
+    assert written.read_text() == BISECTION_DECK.read_text()
+
+
+def test_generator_stops_on_a_missing_spec(project):
+    print("offset: generator without the specification")
+    (project / "spec" / "wur_supply.toml").unlink()
+    result = generate(project)
+    assert result.returncode == 2 and "strongarm_benches: " in result.stderr
+    assert not (project / "benches").exists()
+
+
+def test_generator_stops_on_an_unknown_kit(project):
+    print("offset: generator on kit nokit")
+    result = generate(project, "nokit")
+    assert result.returncode == 2 and "unknown kit 'nokit'" in result.stderr
+    assert not (project / "benches").exists()
+
+
+def test_search_lines_keep_their_settings():
+    print("offset: search lines of 7 steps over 20 mV, flagging the ends")
+    lines = strongarm_benches.search_lines("trip", 0.9, ends="flag", steps=7, range_mv=20.0)
+    assert "let low = -0.020000" in lines and "let high = 0.020000" in lines and "let steps = 7" in lines
+    assert lines.count("    let decided = 0") == 2 and "quit 1" not in "\n".join(lines)
+    assert lines[-1] == "let trip = 1000 * (low + high) / 2"
+    stopping = strongarm_benches.search_lines("trip", 0.9)
+    assert "let decided = 0" not in "\n".join(stopping) and stopping.count("    quit 1") == 2
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"ends": "quit"}, "ends must be"),
+    ({"ends": ""}, "ends must be"),
+    ({"ends": None}, "ends must be"),
+    ({"steps": 0}, "steps must be"),
+    ({"steps": -1}, "steps must be"),
+    ({"steps": True}, "steps must be"),
+    ({"steps": 13.0}, "steps must be"),
+    ({"steps": "13"}, "steps must be"),
+    ({"range_mv": 0.0}, "range_mv must"),
+    ({"range_mv": -50.0}, "range_mv must"),
+    ({"range_mv": 900.0}, "range_mv must"),
+    ({"range_mv": math.nan}, "range_mv must"),
+])
+def test_search_lines_refuse_bad_settings(options, message):
+    print(f"offset: search lines with {options}")
+    with pytest.raises(ValueError, match=message):
+        strongarm_benches.search_lines("trip", 0.9, **options)
+
+
+@pytest.mark.parametrize("options", [{"steps": 1}, {"range_mv": 899.9}, {"range_mv": 0.001}])
+def test_search_lines_take_settings_just_inside(options):
+    print(f"offset: search lines with {options}")
+    assert strongarm_benches.search_lines("trip", 0.9, **options)

@@ -1,22 +1,29 @@
 """Sizing and the design file it may replace."""
 
+import json
 import shutil
 from argparse import Namespace
 from pathlib import Path
 
 import pytest
 
-from ortdroopsizer import engine
-from ortdroopsizer.blocks.strongarm_sizing import BLOCK
+from ortdroopsizer import devices, engine, spec
+from ortdroopsizer.kits import get_kit
+from ortdroopsizer.blocks.strongarm_sizing import BLOCK, FIGURES
 from ortdroopsizer.netlist import DesignError
 from ortdroopsizer.sizing import run_size, takeover
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = Path("design", "sky130", "strongarm.toml")
+TEST_DESIGN = Path(__file__).parent / "cases" / "strongarm" / "design.toml"
 
-# Figures that meet every target of the strong-arm at every corner
-GOOD = {"delay_up_ns": 3.0, "delay_down_ns": 3.0, "wrong_v": 0.1, "current_ua": 4.0, "decided": 1.0,
-        "sensitivity_n": 0.02, "sensitivity_p": 0.02}
+# Figures that meet every target of the comparator at every corner
+# The shares are small enough that the narrowest widths of the search still meet the sigma target.
+GOOD = {"delay_up_ns": 3.0, "delay_down_ns": 3.0, "wrong_v": 0.1, "current_ua": 4.0, "decided": 1.0, "trip_mv": 0.0,
+        "share_input": -0.2, "share_reset": 0.0, "share_latch_p": 0.02, "share_latch_n": 0.0, "share_release": 0.02}
+
+# Figures that miss one target each, at every width of the search
+MISSES = {"sigma": {"share_input": -2.0}, "delay": {"delay_down_ns": 30.0}}
 
 
 def record(cost, feasible):
@@ -67,12 +74,33 @@ def test_infeasible_design_file_gives_way_without_the_flag():
 
 @pytest.fixture
 def project(tmp_path):
-    """A project folder holding the files that the sizing reads."""
+    """A project folder holding the files that the sizing reads, with the test design as its design file."""
     for name in ("spec/wur_supply.toml", "signoff/dldo_sky130.limits.toml", "design/sky130/devices.toml",
-                 str(DESIGN)):
+                 "design/sky130/targets.toml"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
+    shutil.copy(TEST_DESIGN, tmp_path / DESIGN)
     return tmp_path
+
+
+def test_good_figures_are_the_batch_figures(project):
+    print("takeover: stand-in figures name every figure of the batch")
+    assert list(GOOD) == FIGURES
+    for figures in MISSES.values():
+        assert set(figures) <= set(FIGURES)
+
+    # Judge the narrowest and the widest candidate of the search on the equations' parts
+    kit = get_kit("sky130")
+    table = devices.read("sky130", project)
+    targets = BLOCK.targets(spec.load(project / "spec" / "wur_supply.toml", "sky130", project), kit,
+                            Namespace(root=project, targets=None))
+    fixed = BLOCK.equations(kit, table, targets)[1]
+    narrowest = {name: low for name, (low, _) in BLOCK.search.items()}
+    widest = {name: high for name, (_, high) in BLOCK.search.items()}
+    by_corner = lambda figures: {"tt": figures, "slow_cold": figures}
+    assert BLOCK.score(kit, table, targets, narrowest, fixed, by_corner(GOOD))[1]["feasible"]
+    for name, change in MISSES.items():
+        assert not BLOCK.score(kit, table, targets, widest, fixed, by_corner({**GOOD, **change}))[1]["feasible"], name
 
 
 def stand_in(figures_of):
@@ -89,15 +117,19 @@ def size(root, *, trials=3, replace=False, corners=None):
 
 
 def held_design_costs_more(root):
-    """Figures in which the design file draws 4.4 uA and every other candidate 1 uA, all within target."""
+    """Figures in which the design file draws 9 uA and every other candidate 1 uA, all within target.
+
+    The current allowance is no target, so the design file still meets every target.
+    """
     held = BLOCK.incumbent(root / DESIGN)[0]
-    return lambda candidate: {**GOOD, "current_ua": 4.4} if candidate == held else {**GOOD, "current_ua": 1.0}
+    return lambda candidate: {**GOOD, "current_ua": 9.0} if candidate == held else {**GOOD, "current_ua": 1.0}
 
 
-def test_infeasible_run_leaves_design_file_untouched(project, monkeypatch, capsys):
-    print("takeover: sizing run where every candidate draws too much current")
+@pytest.mark.parametrize("miss", list(MISSES))
+def test_infeasible_run_leaves_design_file_untouched(project, monkeypatch, capsys, miss):
+    print(f"takeover: sizing run where every candidate misses the {miss} target")
     before = (project / DESIGN).read_bytes()
-    monkeypatch.setattr(engine, "evaluate", stand_in(lambda candidate: {**GOOD, "current_ua": 10.0}))
+    monkeypatch.setattr(engine, "evaluate", stand_in(lambda candidate: {**GOOD, **MISSES[miss]}))
 
     assert size(project, replace=True) == 1
     output = capsys.readouterr().out
@@ -105,6 +137,18 @@ def test_infeasible_run_leaves_design_file_untouched(project, monkeypatch, capsy
     proposal = project / "run" / "1" / "strongarm.toml"
     assert proposal.is_file()
     assert f"cp {proposal}" in output and "misses a target" in output
+    assert "no candidate met every target" in output
+
+
+def test_current_above_the_allowance_is_no_miss(project, monkeypatch, capsys):
+    print("takeover: sizing run where every candidate draws twice the current allowance")
+    (project / DESIGN).unlink()
+    monkeypatch.setattr(engine, "evaluate", stand_in(lambda candidate: {**GOOD, "current_ua": 9.0}))
+    assert size(project) == 0
+    assert "Feasible: True" in capsys.readouterr().out
+    results = json.loads((project / "run" / "1" / "results.json").read_text())["results"]
+    assert results["chosen"]["judged"]["current_within_allowance"] is False
+    assert (project / DESIGN).read_text() == (project / "run" / "1" / "strongarm.toml").read_text()
 
 
 def test_better_feasible_run_needs_the_flag(project, monkeypatch, capsys):
@@ -161,7 +205,8 @@ def test_missing_design_file_takes_a_feasible_candidate(project, monkeypatch):
 
 @pytest.mark.parametrize("text, message", [
     ("[device.tail\nw_finger = 1.0\n", "Expected ']'"),
-    ("[device.tail]\nw_finger = 1.0\nfingers = 1\n", r"no \[device.input_p\]"),
+    ("[device.tail]\nw_finger = 1.0\nfingers = 1\n", r"no \[device.clock_n\]"),
+    (TEST_DESIGN.read_text().replace("[device.release]", "[device.releases]"), r"no \[device.release\]"),
 ])
 def test_garbled_design_file_stops_before_any_trial(project, monkeypatch, text, message):
     print("takeover: garbled design file")
@@ -177,9 +222,9 @@ def test_garbled_design_file_stops_before_any_trial(project, monkeypatch, text, 
 
 def test_unequal_input_sides_stop_the_run(project, monkeypatch):
     print("takeover: design file with a narrow input device")
-    text = (project / DESIGN).read_text().replace("[device.input_n]\nw_finger = 5.055",
-                                                  "[device.input_n]\nw_finger = 4.044")
-    assert "4.044" in text
+    text = (project / DESIGN).read_text().replace("[device.input_n]\nw_finger = 8.0",
+                                                  "[device.input_n]\nw_finger = 6.4")
+    assert "w_finger = 6.4" in text
     (project / DESIGN).write_text(text)
     monkeypatch.setattr(engine, "evaluate", stand_in(lambda candidate: GOOD))
     with pytest.raises(DesignError, match="input_p and input_n differ"):

@@ -51,7 +51,8 @@ proc assemble_cell {name names rows plans plates} {
     draw_ring $bottom $height
     foreach row $names {
         if {[dict get $rows $row polarity] eq "n"} {
-            draw_ring_arms [dict get $rows $row] [dict get $stack centre $row]
+            draw_ring_arms [dict get $rows $row] [dict get $stack centre $row] \
+                [expr {$bottom + $rule(tap) - $rule(tap_contact_inset)}]
         }
     }
     return [dict create centre [dict get $stack centre] heights [dict get $stack heights] rails $rails \

@@ -68,6 +68,8 @@ proc net_segments {net pins mode} {
 
 # Twist two lanes at the centre
 # The p and n nets swap lanes at x = 0, so that each runs half its length on either lane and both sides see the same parasitics.
+# Only the bridged net must keep its pins off the centre. The other runs on both lanes over the metal1 bar,
+# so that a common-centroid row may hold its pin on x = 0.
 proc twist_lanes {pins left_a left_b bridge} {
     global rule vertical
     if {$bridge ni [list $left_a $left_b]} {
@@ -79,7 +81,7 @@ proc twist_lanes {pins left_a left_b bridge} {
     foreach net [list $left_a $left_b] {
         set xs [pin_xs $pins $net]
         foreach x $xs {
-            if {abs($x) < $rule(twist_pin)} {
+            if {$net eq $bridge && abs($x) < $rule(twist_pin)} {
                 error "net $net has a pin at x = $x nm, too near the centre to swap lanes"
             }
         }
@@ -93,12 +95,13 @@ proc twist_lanes {pins left_a left_b bridge} {
         }
 
         # End the bridged net at its vias
+        # The other net runs 30 nm past the bar, so that a contact on x = 0 keeps its metal1 enclosure.
         if {$net eq $bridge} {
             set outer $reach
             set stop [expr {$reach - $overhang}]
         } else {
             set outer [expr {$bar + $overhang}]
-            set stop [expr {-$bar}]
+            set stop [expr {-$bar - $rule(via_overhang)}]
         }
         set part(left,$net) [list $net [expr {[tcl::mathfunc::min -$outer {*}$left] - $overhang}] [expr {-$stop}]]
         set part(right,$net) [list $net $stop [expr {[tcl::mathfunc::max $outer {*}$right] + $overhang}]]

@@ -113,3 +113,152 @@ proc pair_row {p n common} {
     }
     return [concat [lrange $elements 0 $best] [list [list break centre]] [lrange $elements $best end]]
 }
+
+# Order the units of a common-centroid pair
+# Both sides have the same count. A count divisible by four is read outward from the centre as n2 p2 p2 n2
+# over and over, and any other even count puts a p finger at each end and an n pair on the centre, so
+# both orders are their own mirror image, the two centroids meet and n gates stand beside the centre. An
+# odd count cannot be split so, and alternates as pair_units does.
+proc centroid_units {count} {
+    whole_count $count "fingers" 1
+    set pairs [expr {$count / 2}]
+    if {$count % 2} {
+        return [pair_units $count $count]
+    }
+    set pattern {n p p n}
+    if {$pairs % 2 == 0} {
+        set outward {}
+        for {set index 0} {$index < $pairs} {incr index} {
+            lappend outward [list [lindex $pattern [expr {$index % 4}]] 2]
+        }
+        return [concat [lreverse $outward] $outward]
+    }
+
+    # Fill each side of the centre pair
+    set half {}
+    for {set index 0} {$index < $pairs - 1} {incr index} {
+        lappend half [list [lindex $pattern [expr {$index % 4}]] 2]
+    }
+    return [concat [list {p 1}] $half [list {n 2}] [lreverse $half] [list {p 1}]]
+}
+
+# Build a common-centroid pair row
+# Each half is a dict of part, gate and drain as for pair_row. The region on the centre of an even pair is
+# marked so that place puts it on x = 0, and an odd pair is drawn as pair_row draws it.
+proc centroid_row {p n common} {
+    set halves [dict create p $p n $n]
+    foreach side {p n} {
+        foreach key {part gate drain} {
+            if {![dict exists $halves $side $key]} {
+                error "pair half $side has no $key"
+            }
+        }
+        set part [dict get $halves $side part]
+        if {![info exists ::fingers($part)]} {
+            error "part $part has no size"
+        }
+        if {[info exists ::series($part)] && $::series($part) != 1} {
+            error "part $part: a pair row draws one device per finger"
+        }
+    }
+    set count $::fingers([dict get $p part])
+    if {$count != $::fingers([dict get $n part])} {
+        error "a common-centroid pair needs the same count on both sides"
+    }
+    if {$count % 2} {
+        return [pair_row $p $n $common]
+    }
+    set elements [pair_elements [centroid_units $count] $halves $common]
+    set middle [expr {[llength $elements] / 2}]
+    lset elements $middle [list region [lindex $elements $middle 1] {} centre]
+    return $elements
+}
+
+# Flank elements with a half and its mirror
+# The half is listed outside in, and each side is kept off the inner elements by a break unless they
+# share an end region.
+proc flank {half inner nets parts} {
+    set other [mirror_elements $half $nets $parts]
+    set left [expr {[lindex $half end 0] eq "region" && [lindex $inner 0 0] eq "region" && \
+        [lindex $half end 1] eq [lindex $inner 0 1]}]
+    set right [expr {[lindex $other 0 0] eq "region" && [lindex $inner end 0] eq "region" && \
+        [lindex $other 0 1] eq [lindex $inner end 1]}]
+    set result [expr {$left ? [lrange $half 0 end-1] : [concat $half [list break]]}]
+    set result [concat $result $inner]
+    return [concat $result [expr {$right ? [lrange $other 1 end] : [concat [list break] $other]}]]
+}
+
+# Split a pair about inner elements
+# The pair's fingers go half to each side of the inner elements, the right half the mirror image of the
+# left, so that an even pair has one centroid. An odd pair gives its extra finger to p on the left and n on
+# the right.
+proc nest_pair {p n common inner} {
+    foreach side {p n} {
+        if {![dict exists [set $side] part] || ![dict exists [set $side] gate] || ![dict exists [set $side] drain]} {
+            error "pair half $side is not a dict of part, gate and drain"
+        }
+    }
+    set part [dict get $p part]
+    if {![info exists ::fingers($part)]} {
+        error "part $part has no size"
+    }
+    set count $::fingers($part)
+    whole_count $count "fingers" 1
+    if {$count != $::fingers([dict get $n part])} {
+        error "a nested pair needs the same count on both sides"
+    }
+    set halves [dict create p $p n $n]
+    set units [expr {$count == 1 ? {{p 1}} : [pair_units [expr {($count + 1) / 2}] [expr {$count / 2}]]}]
+    set half [pair_elements $units $halves $common]
+    if {$count % 2} {
+        set nets [dict create [dict get $p gate] [dict get $n gate] [dict get $n gate] [dict get $p gate] \
+            [dict get $p drain] [dict get $n drain] [dict get $n drain] [dict get $p drain] $common $common]
+        set parts [dict create [dict get $p part] [dict get $n part] [dict get $n part] [dict get $p part]]
+    } else {
+        set nets [dict create [dict get $p gate] [dict get $p gate] [dict get $n gate] [dict get $n gate] \
+            [dict get $p drain] [dict get $p drain] [dict get $n drain] [dict get $n drain] $common $common]
+        set parts [dict create [dict get $p part] [dict get $p part] [dict get $n part] [dict get $n part]]
+    }
+    return [flank $half $inner $nets $parts]
+}
+
+# Add a dummy at each end of a row
+# Each dummy is one gate of the named part's width with gate and both regions on the rail net. It shares
+# an end region already on that net, and stands off any other behind a break.
+proc dummy_ends {elements net left right} {
+    foreach part [list $left $right] {
+        if {![info exists ::width_nm($part)]} {
+            error "part $part has no size"
+        }
+    }
+    if {$elements eq ""} {
+        error "a row without elements takes no dummies"
+    }
+    set head [list [list region $net] [list gate $net $left]]
+    if {[lindex $elements 0 0] ne "region" || [lindex $elements 0 1] ne $net} {
+        lappend head [list region $net] [list break]
+    }
+    set tail [list [list gate $net $right] [list region $net]]
+    if {[lindex $elements end 0] ne "region" || [lindex $elements end 1] ne $net} {
+        set tail [concat [list [list break] [list region $net]] $tail]
+    }
+    return [concat $head $elements $tail]
+}
+
+# Find the centroid of a pair side
+# The result is the mean x in nm of the row's gates of the part on the gate net, to 0.1 nm.
+proc gate_centroid {row part gate} {
+    set sum 0
+    set count 0
+    foreach element [dict get $row elements] {
+        if {[dict get $element kind] eq "gate" && [dict get $element part] eq $part && \
+            [dict get $element net] eq $gate} {
+            incr sum [dict get $element centre]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "row [dict get $row name] has no gate of $part on $gate"
+    }
+    return [format %.1f [expr {double($sum) / $count}]]
+}

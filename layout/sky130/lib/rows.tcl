@@ -49,8 +49,14 @@ proc chain {devices} {
 # Mirror a half row
 # The second half is the first reversed, with nets and parts mapped to their partners.
 proc mirror_half {half nets parts} {
+    return [concat $half [list [list break centre]] [mirror_elements $half $nets $parts]]
+}
+
+# Reverse elements onto their partners
+# Breaks stay as they are, and a centre mark is dropped, so that a mirrored copy never holds a second centre.
+proc mirror_elements {elements nets parts} {
     set other {}
-    foreach element [lreverse $half] {
+    foreach element [lreverse $elements] {
         lassign $element kind net part
         switch $kind {
             break {
@@ -74,11 +80,12 @@ proc mirror_half {half nets parts} {
             }
         }
     }
-    return [concat $half [list [list break centre]] $other]
+    return $other
 }
 
 # Place a row about x = 0
-# A break named centre is put on x = 0, and a row without one is centred on its width.
+# A break named centre, or a region marked {region NET {} centre}, is put on x = 0, and a row without
+# either is centred on its width.
 proc place {elements} {
     global rule
     set placed {}
@@ -97,6 +104,9 @@ proc place {elements} {
             break {
                 set width $rule(break)
                 if {$net eq "centre"} {
+                    if {$shift ne ""} {
+                        error "row has more than one centre"
+                    }
                     set shift [expr {-$x - $rule(break) / 2}]
                 }
             }
@@ -104,6 +114,12 @@ proc place {elements} {
                 set before [expr {$index > 0 && [lindex $elements [expr {$index - 1}] 0] eq "gate"}]
                 set after [expr {$index < $count - 1 && [lindex $elements [expr {$index + 1}] 0] eq "gate"}]
                 set width [expr {$before && $after ? $rule(gap) : $rule(end)}]
+                if {[lindex $elements $index 3] eq "centre"} {
+                    if {$shift ne ""} {
+                        error "row has more than one centre"
+                    }
+                    set shift [expr {-$x - [half_down $width]}]
+                }
             }
             default {
                 error "row element '[lindex $elements $index]' is of no known kind"
@@ -126,7 +142,8 @@ proc place {elements} {
 
 # Shape the gates and regions
 # Sides map each region net to up, down, ring (a strap to the ring below the row) or rail (a strap to the
-# tap above it). Gates all reach the gate side.
+# tap above it). Gates reach the gate side, except that a gate on a net strapped to the ring or rail is tied
+# to it as well, which is how a dummy is switched off.
 proc fill_row {name polarity elements gate_side sides} {
     global rule
     if {$polarity ni {n p}} {
@@ -147,7 +164,12 @@ proc fill_row {name polarity elements gate_side sides} {
             dict set element low [expr {-[half_down $width]}]
             dict set element high [expr {$width - [half_down $width]}]
             dict set element centre [expr {([dict get $element x0] + [dict get $element x1]) / 2}]
-            dict set element side $gate_side
+            set net [dict get $element net]
+            if {[dict exists $sides $net] && [dict get $sides $net] in {ring rail}} {
+                dict set element side [dict get $sides $net]
+            } else {
+                dict set element side $gate_side
+            }
             set low [expr {min($low, [dict get $element low])}]
             set high [expr {max($high, [dict get $element high])}]
             lset elements $index $element
@@ -264,6 +286,25 @@ proc draw_row {row centre up down rails} {
             set high [expr {$centre + [dict get $element high]}]
             set reach [expr {$half + $half}]
             rect $channel $x0 $low $x1 $high
+
+            # Tie the gate to the ring or rail
+            # The poly contact sits where the first lane would, clear of the diffusion, and li runs to the rail.
+            if {$side in {ring rail}} {
+                if {$side eq "rail"} {
+                    set contact_y [expr {$high + $rule(first_lane)}]
+                    rect poly $x0 [expr {$low - $rule(endcap)}] $x1 [expr {$contact_y + $reach}]
+                    set strap_low [expr {$contact_y - $reach}]
+                    set strap_high [dict get $rails tap]
+                } else {
+                    set contact_y [expr {$low - $rule(first_lane)}]
+                    rect poly $x0 [expr {$contact_y - $reach}] $x1 [expr {$high + $rule(endcap)}]
+                    set strap_low [dict get $rails ring]
+                    set strap_high [expr {$contact_y + $reach}]
+                }
+                square polycont $x $contact_y $half
+                rect locali [expr {$x - $half}] $strap_low [expr {$x + $half}] $strap_high
+                continue
+            }
             if {$side eq "up"} {
                 rect poly $x0 [expr {$low - $rule(endcap)}] $x1 $low
                 rect poly $x0 $high $x1 [expr {$lane_y + $reach}]

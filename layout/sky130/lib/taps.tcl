@@ -73,15 +73,22 @@ proc draw_ring {bottom top} {
 }
 
 # Tap both ends of an NMOS row
-# The ring reaches in to both ends of the row, which keeps wide rows within the latch-up distance.
-proc draw_ring_arms {row centre} {
+# The ring reaches in to both ends of the row, which keeps wide rows within the latch-up distance. Floor
+# is the top of the contacts of the ring's bottom side, if given. A row whose top lies within the latch-up
+# distance of it is tapped from below along its whole length and may reach farther from its arms.
+proc draw_ring_arms {row centre {floor ""}} {
     global rule ring
     nm $centre "row centre"
     set low [expr {$centre + [dict get $row low]}]
     set high [expr {$centre + [dict get $row high]}]
     set x0 [expr {[dict get $row x0] - $rule(arm_gap)}]
     set x1 [expr {[dict get $row x1] + $rule(arm_gap)}]
-    if {max(-$x0, $x1) >= $rule(latchup)} {
+    set below 0
+    if {$floor ne ""} {
+        nm $floor "ring floor"
+        set below [expr {$high - $floor < $rule(latchup)}]
+    }
+    if {max(-$x0, $x1) >= $rule(latchup) && !$below} {
         error "row [dict get $row name] reaches [expr {max(-$x0, $x1) / 1000.0}] um from its substrate tap, at or\
             over the [expr {$rule(latchup) / 1000.0}] um latch-up limit; use fewer fingers"
     }

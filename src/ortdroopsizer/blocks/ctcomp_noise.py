@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
@@ -344,14 +343,7 @@ def transient_deck_text(kit, corner, sizes, conditions, source, samples, skipped
 
 def simulate(kit, folder, name, text):
     """Run one deck with ngspice in batch mode on one thread, and return its log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(engine.spiceinit_text(kit))
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=engine.DECK_TIMEOUT_S)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise NoiseError(f"deck {name} in {folder}: exit code {result.returncode}")
+    code, log = engine.run_plain(kit, folder, name, text)
+    if code != 0:
+        raise NoiseError(f"deck {name} in {folder}: exit code {code}")
     return log

@@ -1,61 +1,114 @@
-"""Strong-arm comparator."""
+"""Clocked comparator."""
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
-from ..netlist import read_sizes
+from ..netlist import DesignError, read_sizes
+from ..spec import read_toml
 
-PARTS = ("tail", "input_p", "input_n", "latch_n", "latch_p", "reset", "buffer_n", "buffer_p")
+PARTS = ("clock_n", "clock_p", "tail", "input_p", "input_n", "reset", "latch_tail", "latch_p", "latch_n", "release",
+         "inverter_n", "inverter_p", "buffer_n", "buffer_p")
 
-# Share of the offset budget given to the input pair, as a fraction of sigma
-INPUT_SHARE = 0.8
+# Matched pairs, each with the part of its p side and its polarity
+# A gate shift of the p side measures each pair's share of the offset. The other parts are
+# common to both sides or act after the decision.
+PAIRS = {"input": ("input_p", "n"), "reset": ("reset", "p"), "latch_p": ("latch_p", "p"),
+         "latch_n": ("latch_n", "n"), "release": ("release", "n")}
 
-# Share of the spread row that 3 sigma may take at any corner, the rest kept for layout offset.
-# Two thirds was tried in runs 9 and 10, and no candidate that decides within 5 ns at slow_cold
-# came below 3.6 mV there.
-SPREAD_SHARE = 0.75
+# Parts of the design file that the template draws once on each side
+SIDED = ("reset", "latch_p", "latch_n", "release", "inverter_n", "inverter_p", "buffer_n", "buffer_p")
 
-# Overdrive of the input pair, in moderate inversion where gm/I is near its largest
-INPUT_OVERDRIVE_V = 0.05
+# Targets of the two instances in the loop model's targets file
+INSTANCES = ("strongarm_fine", "strongarm_coarse")
 
-# Largest finger, so that the input pair fits in eight fingers a side
+# Share of the offset sigma given to the input pair
+INPUT_SHARE = 0.75
+
+# Slope factor of the input pair in weak inversion
+SLOPE_FACTOR = 1.4
+
+# Overdrive of the input pair at the start of a decision, in square law
+# A 4.9 um tail for 50 mV let the latch PMOS share reach 0.25 at slow_cold in sizing run 24, and a
+# 3.0 um tail held it near 0.09, because the lower overdrive gives the input pair more gain.
+INPUT_OVERDRIVE_V = 0.04
+
+# Largest finger, so that each row of the cell stays short
 MAX_FINGER_UM = 8.0
+
+# Input fingers a side come in fours, so that the row can be drawn common-centroid
+INPUT_FINGER_STEP = 4
+
+# Ratio of the sigma target to the schematic's sigma that the sizing aims at
+# A candidate with 20 input fingers a side and a 3.1 um tail read 1.19 mV at slow_cold on the schematic
+# and 1.43 mV over 40 samples on its extracted layout, where the wiring slows the latch.
+LAYOUT_MARGIN = 1.1
+
+# Mean supply current at 10 MHz that the sizing minimises and reports against.
+# The smallest strong-arm candidates of run 5 still drew 2.1 uA at fast_hot, much of it leakage of the
+# off pfet_01v8_lvt devices, so the quiescent budget's 0.5 uA per comparator cannot be met at this length.
+CURRENT_UA = 4.5
 
 
 @dataclass(frozen=True)
 class Targets:
     sigma_mv: float
+    schematic_sigma_mv: float
     delay_ns: float
     current_ua: float
     common_mode_v: float
     vdd_min_v: float
     clock_mhz: float
+    targets_file: str
+    loop_run: int
 
 
 def read_design(path):
     return read_sizes(path, PARTS)
 
 
-def targets_from(spec):
-    """Targets of the strong-arm from the operating conditions and its rows."""
-    rows = {row.name: row for row in spec.rows_of("strongarm")}
-    sigma_row = rows["offset_sigma"].maximum
-    spread_row = min(abs(rows["offset_spread"].minimum), rows["offset_spread"].maximum)
+def read_targets(path):
+    """Offset sigma and decision time of both instances from a generated targets file, with its run."""
+    path = Path(path)
+    data = read_toml(path, DesignError, "no targets file; run ortdroopsizer loop --write-targets")
+    values = {}
+    for instance in INSTANCES:
+        entry = data.get(instance)
+        if not isinstance(entry, dict):
+            raise DesignError(f"{path}: no [{instance}]")
+        for key in ("offset_sigma_mv", "decision_within_ns"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or math.isinf(value):
+                raise DesignError(f"{path}: [{instance}] needs a positive number {key}")
+            values[instance, key] = float(value)
+    run = data.get("run")
+    if isinstance(run, bool) or not isinstance(run, int):
+        raise DesignError(f"{path}: no run number")
+    return values, run
 
-    # Keep 3 sigma within 11.25 mV at every corner, three quarters of the spread row.
-    #
-    # Allow 4.5 uA of mean current at the worst corner. The smallest candidates of run 5 still drew
-    # 2.1 uA at fast_hot, much of it leakage of the off pfet_01v8_lvt devices, so the plan's 0.5 uA
-    # per comparator cannot be met at this length. The tile's quiescent row carries the difference.
-    sigma = min(sigma_row, spread_row / 3, SPREAD_SHARE * spread_row / 3)
+
+def targets_from(spec, path):
+    """Targets of the comparator from its rows, the operating conditions and the loop model's targets.
+
+    One cell serves both instances, so it takes the tighter of their targets and of the locked rows.
+    """
+    values, run = read_targets(path)
+    rows = {row.name: row for row in spec.rows_of("strongarm")}
+    spread_row = min(abs(rows["offset_spread"].minimum), rows["offset_spread"].maximum)
+    sigma = min([rows["offset_sigma"].maximum, spread_row / 3]
+                + [values[instance, "offset_sigma_mv"] for instance in INSTANCES])
+    delay = min(values[instance, "decision_within_ns"] for instance in INSTANCES)
     conditions = spec.conditions
     return Targets(
         sigma_mv=sigma,
-        delay_ns=5.0,
-        current_ua=4.5,
+        schematic_sigma_mv=sigma / LAYOUT_MARGIN,
+        delay_ns=delay,
+        current_ua=CURRENT_UA,
         common_mode_v=conditions["reference"]["vref"],
         vdd_min_v=conditions["supply"]["vin_min"],
         clock_mhz=conditions["clock"]["frequency_mhz"],
+        targets_file=str(path),
+        loop_run=run,
     )
 
 
@@ -69,6 +122,23 @@ def pair_width_for_sigma(avt_mv_um, sigma_mv, length_um):
     return 2 * avt_mv_um**2 / (sigma_mv**2 * length_um)
 
 
+def share_sigma_mv(share, avt_mv_um, fingers, width_um, series, length_um):
+    """Input-referred sigma of one pair whose p side moves the trip point by share per volt of gate shift.
+
+    Every finger draws its own threshold, and a chain of devices in series acts as one longer gate.
+    """
+    return abs(share) * pair_sigma_mv(avt_mv_um, fingers * width_um * series, length_um)
+
+
+def thermal_voltage(temp_c):
+    return 8.617e-5 * (temp_c + 273.15)
+
+
+def preamp_gain(drop_v, temp_c, slope=SLOPE_FACTOR):
+    """Gain of the input pair in weak inversion while its drains fall by drop_v, gm/I times the drop."""
+    return drop_v / (slope * thermal_voltage(temp_c))
+
+
 def common_source_v(common_mode_v, vth_v, overdrive_v):
     """Voltage of the input pair's common source, which the tail must hold up."""
     return common_mode_v - vth_v - overdrive_v
@@ -80,30 +150,16 @@ def tail_width(beta_input, input_width_um, overdrive_v, beta_tail, gate_drive_v,
     return current / (beta_tail * (gate_drive_v * drain_v - drain_v**2 / 2))
 
 
-def latch_share(overdrive_v, vth_v):
-    """Input-referred share of a latch pair's offset, the inverse of the integration gain.
-
-    The drains must fall by about one threshold before the latch turns on, so the input pair
-    gains 2 x VTH / VOV meanwhile, in square law.
-    """
-    return overdrive_v / (2 * vth_v)
-
-
 def combined_sigma_mv(*terms):
     """Input-referred offset sigma of independent terms."""
     return math.sqrt(sum(term**2 for term in terms))
 
 
-def split_fingers(total_um, minimum_um, largest_um=MAX_FINGER_UM):
-    """Finger count and width for a total width, rounded up to the 5 nm grid."""
-    fingers = max(1, math.ceil(total_um / largest_um))
+def split_fingers(total_um, minimum_um, largest_um=MAX_FINGER_UM, step=1):
+    """Finger count, a multiple of step, and width for a total width, rounded up to the 5 nm grid."""
+    fingers = max(step, math.ceil(total_um / largest_um / step) * step)
     width = max(minimum_um, math.ceil(total_um / fingers / 0.005) * 0.005)
     return fingers, round(width, 3)
-
-
-def regeneration_tau_ns(load_ff, gm_us):
-    """Time constant of the cross-coupled pairs."""
-    return load_ff / gm_us
 
 
 def switching_current_ua(capacitance_ff, vdd_v, clock_mhz):

@@ -1,4 +1,4 @@
-"""Strong-arm block of the sizing flow."""
+"""Clocked comparator block of the sizing flow."""
 
 import math
 from pathlib import Path
@@ -7,48 +7,69 @@ from types import SimpleNamespace
 from .. import engine
 from ..netlist import DesignError, render
 from ..sizing import Block
-from . import strongarm
+from . import strongarm, strongarm_benches
 
 # Decision test input, each side of the common mode
 TEST_INPUT_MV = 1.0
 
-# Output load of each comparator output, standing for the control's input pins
-OUTPUT_LOAD_FF = 5.0
-
-# Level that a losing output may touch, a third of the supply. The losing buffer glitches while
-# the latch resolves a small input, so the control must read the outputs once they have settled.
+# Level that a losing output may touch, a third of the supply
 WRONG_LEVEL_V = 0.35
 
-# Overdrive of the latch pairs at the start of regeneration
-LATCH_OVERDRIVE_V = 0.2
+# Drop of the input-pair drains at which the release devices let go, slow_cold
+RELEASE_DROP_V = 0.4
 
-# Fingers of the NMOS latch, so that Optuna can reach twice the largest finger
-LATCH_FINGERS = 2
+# Share of the latch PMOS times the preamp gain
+# The first double-tail candidates measured a share of 0.11 at slow_cold, where the gain estimate is 12.1.
+LATCH_P_SHARE_RATIO = 1.37
 
-# Fingers on each side of the input pair, which the layout places in one row
-INPUT_FINGERS = 8
+# Width of the release pair and of the latch tail against the latch PMOS
+# The release devices must hold the outputs low against the latch PMOS until the drains fall, and a
+# latch tail narrower than the latch PMOS left the latch undecided at slow_cold in the same trials.
+RELEASE_RATIO = 3.0
+LATCH_TAIL_RATIO = 1.0
 
-# Widths that Optuna may choose, per finger in um
+# Largest fingers of the latch stage
+# Short fingers keep the latch PMOS row beside the reset and the inverters no wider than the input rows.
+LATCH_FINGER_UM = 2.5
+STAGE_FINGER_UM = 4.5
+
+# Parts whose width per finger Optuna searches, each with its range in um
 SEARCH = {
     "input": (0.42, 8.0),
-    "latch_n": (0.42, 6.0),
-    "latch_p": (0.42, 6.0),
     "tail": (0.42, 8.0),
-    "reset": (0.42, 2.0),
+    "reset": (0.42, 4.0),
+    "latch_tail": (0.42, 8.0),
+    "latch_p": (0.42, 4.0),
+    "latch_n": (0.42, 4.0),
+    "release": (0.42, 6.0),
 }
 
-FIGURES = ["delay_up_ns", "delay_down_ns", "wrong_v", "current_ua", "decided", "sensitivity_n", "sensitivity_p"]
+# Parts of the design file that each searched width sets
+SEARCHED_PARTS = {"input": ("input_p", "input_n"), "tail": ("tail",), "reset": ("reset",),
+                  "latch_tail": ("latch_tail",), "latch_p": ("latch_p",), "latch_n": ("latch_n",),
+                  "release": ("release",)}
+
+# Parts kept at their equation sizes
+FIXED_PARTS = ("clock_n", "clock_p", "inverter_n", "inverter_p", "buffer_n", "buffer_p")
+
+# Gate shift of the p side of each pair
+SHIFT_MV = 10.0
+
+FIGURES = ["delay_up_ns", "delay_down_ns", "wrong_v", "current_ua", "decided", "trip_mv",
+           *(f"share_{pair}" for pair in strongarm.PAIRS)]
 
 
 def equation_sizes(kit, table, targets):
-    """Starting sizes and the figures behind them."""
+    """Starting parts as (fingers, width, series), and the figures behind them."""
     length = kit.length_um
     nmos, pmos = table.device("n"), table.device("p")
     slow = nmos.corner("slow_cold")
+    minimum = kit.min_width_um
 
     # Size the input pair for its share of the offset
-    input_sigma = strongarm.INPUT_SHARE * targets.sigma_mv
+    input_sigma = strongarm.INPUT_SHARE * targets.schematic_sigma_mv
     input_width = strongarm.pair_width_for_sigma(nmos.avt_mv_um, input_sigma, length)
+    input_part = strongarm.split_fingers(input_width, minimum, step=strongarm.INPUT_FINGER_STEP)
 
     # Check headroom of the tail at the slow corner
     overdrive = strongarm.INPUT_OVERDRIVE_V
@@ -60,78 +81,86 @@ def equation_sizes(kit, table, targets):
     tail = strongarm.tail_width(slow.beta_ua_per_v2_um, input_width, overdrive, slow.beta_ua_per_v2_um,
                                 targets.vdd_min_v - slow.vt_v, source)
 
-    # Size the NMOS latch for the rest of the budget, divided by the integration gain
-    share = strongarm.latch_share(overdrive, slow.vt_sat_v)
-    latch_sigma = math.sqrt(targets.sigma_mv**2 - input_sigma**2) / share
-    latch_width = max(LATCH_FINGERS * kit.min_width_um,
-                      strongarm.pair_width_for_sigma(nmos.avt_mv_um, latch_sigma, length))
+    # Refer the latch stage through the input pair's gain
+    # The rest of the budget goes half to the release pair and half to the latch PMOS.
+    gain = strongarm.preamp_gain(RELEASE_DROP_V, slow_temp(table))
+    rest = math.sqrt(targets.schematic_sigma_mv**2 - input_sigma**2) / math.sqrt(2)
+    latch_p_width = strongarm.pair_width_for_sigma(pmos.avt_mv_um, rest * gain / LATCH_P_SHARE_RATIO, length)
+    release_width = max(strongarm.pair_width_for_sigma(nmos.avt_mv_um, rest * gain, length),
+                        RELEASE_RATIO * latch_p_width)
 
-    # Scale the remaining devices from the pair
-    # The input pair gets a full row of fingers, so that Optuna can trade it against the latch.
+    # Scale the remaining devices
+    # The latch tail carries the latch PMOS, and the release pair must hold the outputs against it.
     parts = {
-        "input": (INPUT_FINGERS, strongarm.split_fingers(input_width / INPUT_FINGERS, kit.min_width_um)[1]),
-        "latch_n": (LATCH_FINGERS, strongarm.split_fingers(latch_width / LATCH_FINGERS, kit.min_width_um)[1]),
-        "latch_p": strongarm.split_fingers(latch_width / 2, kit.min_width_um),
-        "tail": strongarm.split_fingers(tail, kit.min_width_um),
-        "reset": (1, 1.0),
-        "buffer_n": (1, 1.0),
-        "buffer_p": (1, 2.0),
+        "clock_n": (1, minimum, 1),
+        "clock_p": (1, 2 * minimum, 1),
+        "tail": (*strongarm.split_fingers(tail, minimum), 1),
+        "input_p": (*input_part, 1),
+        "input_n": (*input_part, 1),
+        "reset": (1, 1.0, 1),
+        "latch_tail": (*strongarm.split_fingers(LATCH_TAIL_RATIO * latch_p_width, minimum, largest_um=STAGE_FINGER_UM), 1),
+        "latch_p": (*strongarm.split_fingers(latch_p_width, minimum, largest_um=LATCH_FINGER_UM, step=2), 1),
+        "latch_n": (1, 1.0, 1),
+        "release": (*strongarm.split_fingers(release_width, minimum, largest_um=STAGE_FINGER_UM, step=2), 1),
+        "inverter_n": (1, minimum, 1),
+        "inverter_p": (1, 2 * minimum, 1),
+        "buffer_n": (1, 0.5, 1),
+        "buffer_p": (1, 1.0, 1),
     }
-
-    # Estimate speed and current
-    cox = nmos.cgg_on_ff_per_um2
-    out_load = cox * length * (1.5 * latch_width + 3.0) + OUTPUT_LOAD_FF
-    pmos_slow = pmos.corner("slow_cold")
-    gm = (slow.beta_ua_per_v2_um + pmos_slow.beta_ua_per_v2_um / 2) * latch_width * LATCH_OVERDRIVE_V
-    switched = 2 * out_load + 2 * cox * length * latch_width
     notes = {
         "input_sigma_mv": input_sigma,
         "input_width_um": input_width,
         "common_source_slow_v": source,
         "tail_width_um": tail,
-        "latch_share": share,
-        "latch_sigma_mv": latch_sigma,
-        "latch_width_um": latch_width,
-        "output_load_ff": out_load,
-        "latch_gm_us": gm,
-        "regeneration_tau_ns": strongarm.regeneration_tau_ns(out_load, gm),
-        "switching_current_ua": strongarm.switching_current_ua(switched, 1.05, targets.clock_mhz),
-        "kickback_charge_fc": cox * length * input_width * 0.5,
+        "preamp_gain_slow": gain,
+        "latch_stage_sigma_mv": rest,
+        "release_width_um": release_width,
+        "latch_p_width_um": latch_p_width,
+        "kickback_charge_fc": nmos.cgg_on_ff_per_um2 * length * input_width * 0.5,
     }
     return parts, notes
 
 
-def sigma_of(kit, table, candidate, fingers, sensitivity_n, sensitivity_p):
-    """Offset sigma of a candidate from Pelgrom's law and the measured latch shares."""
-    length = kit.length_um
-    nmos, pmos = table.device("n"), table.device("p")
-    return strongarm.combined_sigma_mv(
-        strongarm.pair_sigma_mv(nmos.avt_mv_um, candidate["w_input"] * fingers["input"], length),
-        sensitivity_n * strongarm.pair_sigma_mv(nmos.avt_mv_um, candidate["w_latch_n"] * fingers["latch_n"], length),
-        sensitivity_p * strongarm.pair_sigma_mv(pmos.avt_mv_um, candidate["w_latch_p"] * fingers["latch_p"], length),
-    )
+def slow_temp(table):
+    return table.device("n").corner("slow_cold").temp
 
 
-def parametric_netlist(kit, fingers, buffers):
-    """Strong-arm subcircuit whose searched widths are parameters."""
-    part = lambda name, width: SimpleNamespace(w_finger=width, fingers=fingers[name])
-    sizes = {
-        "tail": part("tail", "w_tail"),
-        "input_p": part("input", "w_input"),
-        "input_n": part("input", "w_input"),
-        "latch_n": part("latch_n", "w_latch_n"),
-        "latch_p": part("latch_p", "w_latch_p"),
-        "reset": part("reset", "w_reset"),
-        "buffer_n": SimpleNamespace(w_finger=buffers["buffer_n"][1], fingers=buffers["buffer_n"][0]),
-        "buffer_p": SimpleNamespace(w_finger=buffers["buffer_p"][1], fingers=buffers["buffer_p"][0]),
-    }
+def sigma_of(kit, table, parts, shares):
+    """Offset sigma from Pelgrom's law, each pair weighted by its measured share."""
+    terms = []
+    for pair, (part, polarity) in strongarm.PAIRS.items():
+        fingers, width, series = parts[part]
+        avt = table.device(polarity).avt_mv_um
+        terms.append(strongarm.share_sigma_mv(shares[pair], avt, fingers, width, series, kit.length_um))
+    return strongarm.combined_sigma_mv(*terms)
+
+
+def parts_of(fixed, candidate):
+    """Every part as (fingers, width, series), the searched widths taken from the candidate."""
+    parts = {name: tuple(value) for name, value in fixed["parts"].items()}
+    for name, names in SEARCHED_PARTS.items():
+        for part in names:
+            fingers, _, series = parts[part]
+            parts[part] = (fingers, candidate[f"w_{name}"], series)
+    return parts
+
+
+def parametric_netlist(kit, fixed):
+    """Comparator subcircuit whose searched widths are parameters, with its gate-shift probes."""
+    sizes = {}
+    for part, (fingers, width, series) in fixed["parts"].items():
+        for name, names in SEARCHED_PARTS.items():
+            if part in names:
+                width = f"w_{name}"
+        sizes[part] = SimpleNamespace(w_finger=width, fingers=fingers, series=series)
     return render(kit.name, "strongarm", sizes, probe=True)
 
 
 def bench_body(common_mode_v):
-    """Two comparators, one deciding up and one down, on supplies of their own."""
+    """Two comparators, one deciding up and one down, and a third for the searches, on supplies of their own."""
     high = common_mode_v + TEST_INPUT_MV / 2000
     low = common_mode_v - TEST_INPUT_MV / 2000
+    load = strongarm_benches.OUTPUT_LOAD_FF
     return "\n".join([
         "* decision bench",
         "Vsupply_up supply_up 0 {vdd}",
@@ -146,116 +175,52 @@ def bench_body(common_mode_v):
         f"Vsearch_n search_n 0 {common_mode_v:.6f}",
         "Vsupply_search supply_search 0 {vdd}",
         "Xsearch clk search_p search_n outp_search outn_search supply_search 0 strongarm",
-        *(f"Cload_{node} {node} 0 {OUTPUT_LOAD_FF}f"
+        *(f"Cload_{node} {node} 0 {load:g}f"
           for node in ("outp_up", "outn_up", "outp_down", "outn_down", "outp_search", "outn_search")),
     ])
 
 
-# Gate shift of one latch device, and the bisection that measures its input-referred share
-SHIFT_MV = 10.0
-SEARCH_RANGE_MV = 50.0
-SEARCH_STEPS = 11
-
-
-def search_lines(common_mode_v, shift, result):
-    """Control lines that find the trip point with one latch gate shifted by SHIFT_MV.
-
-    The search bisects the input difference over SEARCH_RANGE_MV, one 30 ns transient a step,
-    and leaves the trip point in mV in the vector result, or sets decided to 0 when an end of the
-    range gives no decision or the wrong one. A middle step still undecided after 20 ns ends the
-    search at its difference, as in the offset bench.
-    """
-    half = SEARCH_RANGE_MV / 1000
-    return [
-        f"alter v.xsearch.vshift_{shift} dc={SHIFT_MV / 1000}",
-        f"let low = {-half}",
-        f"let high = {half}",
-        "let step = 0",
-        f"while step < {SEARCH_STEPS + 2}",
-        "if step = 0",
-        "let difference = low",
-        "else",
-        "if step = 1",
-        "let difference = high",
-        "else",
-        "let difference = (low + high) / 2",
-        "end",
-        "end",
-        f"alter vsearch_p dc = {common_mode_v} + difference / 2",
-        f"alter vsearch_n dc = {common_mode_v} - difference / 2",
-        "tran 10p 30n 0 1n",
-        "let last = length(time) - 1",
-        "let swing = v(outp_search)[last] - v(outn_search)[last]",
-        "let threshold = v(supply_search)[last] / 2",
-        "let decision = 0",
-        "if swing > threshold",
-        "let decision = 1",
-        "end",
-        "if swing < -threshold",
-        "let decision = -1",
-        "end",
-        'set decision = "$&decision"',
-        "setplot const",
-        "destroy all",
-        "let decision = $decision",
-        "if step = 0",
-        "if decision > -1",
-        "let decided = 0",
-        "end",
-        "end",
-        "if step = 1",
-        "if decision < 1",
-        "let decided = 0",
-        "end",
-        "end",
-        "if step > 1",
-        "if decision = 1",
-        "let high = difference",
-        "end",
-        "if decision = -1",
-        "let low = difference",
-        "end",
-        "if decision = 0",
-        "let low = difference",
-        "let high = difference",
-        f"let step = {SEARCH_STEPS + 2}",
-        "end",
-        "end",
-        "let step = step + 1",
-        "end",
-        f"let {result} = 1000 * (low + high) / 2",
-        f"alter v.xsearch.vshift_{shift} dc=0",
-    ]
+def search(common_mode_v, result):
+    """The offset bench's bisection, run on the search comparator, flagging an end that fails."""
+    return strongarm_benches.search_lines(result, common_mode_v, positive="vsearch_p", negative="vsearch_n",
+                                          outputs=("outp_search", "outn_search"), supply="supply_search",
+                                          ends="flag")
 
 
 def analysis_lines(common_mode_v):
-    """Both offset searches, then the decision transient, for one candidate."""
-    lines = ["option reltol=1e-5 trtol=1", "setplot const", "let decided = 1"]
-    lines += search_lines(common_mode_v, "n", "trip_n_mv")
-    lines += search_lines(common_mode_v, "p", "trip_p_mv")
+    """The trip point, each pair's share by a gate shift, then the decision transient, for one candidate."""
+    lines = ["setplot const", "let decided = 1"]
+    lines += search(common_mode_v, "trip_mv")
+    for pair in strongarm.PAIRS:
+        lines += [f"alter v.xsearch.vshift_{pair} dc={SHIFT_MV / 1000}"]
+        lines += search(common_mode_v, f"trip_{pair}")
+        lines += [f"alter v.xsearch.vshift_{pair} dc=0",
+                  f"let share_{pair} = (trip_{pair} - trip_mv) / {SHIFT_MV}"]
     lines += DECISION
-    lines += [f"let sensitivity_n = abs(trip_n_mv) / {SHIFT_MV}", f"let sensitivity_p = abs(trip_p_mv) / {SHIFT_MV}"]
     return lines
 
 
 # Thresholds sit at 0.5 V, within 25 mV of half the supply at every corner
+# Each crossing is the first time point past the threshold, found without meas, so that a candidate
+# that never decides reads a delay of about 1e9 ns instead of stopping the whole deck with an error.
 DECISION = [
     "tran 20p 112n",
-    "meas tran t_up trig v(clk) val=0.5 rise=1 targ v(outp_up) val=0.5 rise=1",
-    "meas tran t_down trig v(clk) val=0.5 rise=1 targ v(outn_down) val=0.5 rise=1",
+    "let clock_edge = vecmin(time + (v(clk) lt 0.5))",
+    "let up_edge = vecmin(time + (((v(outp_up) lt 0.5) + (time lt clock_edge)) gt 0))",
+    "let down_edge = vecmin(time + (((v(outn_down) lt 0.5) + (time lt clock_edge)) gt 0))",
     "meas tran wrong_up max v(outn_up) from=10n to=60n",
     "meas tran wrong_down max v(outp_down) from=10n to=60n",
     "meas tran charge integ i(vsupply_up) from=10n to=110n",
-    "let delay_up_ns = t_up * 1e9",
-    "let delay_down_ns = t_down * 1e9",
+    "let delay_up_ns = (up_edge - clock_edge) * 1e9",
+    "let delay_down_ns = (down_edge - clock_edge) * 1e9",
     "let wrong_v = max(wrong_up, wrong_down)",
     "let current_ua = -charge / 100e-9 * 1e6",
 ]
 
 
-def make_batch(kit, fingers, buffers, targets, candidates):
+def make_batch(kit, fixed, targets, candidates):
     return engine.Batch(
-        subcircuits=parametric_netlist(kit, fingers, buffers),
+        subcircuits=parametric_netlist(kit, fixed),
         body=bench_body(targets.common_mode_v),
         analysis=analysis_lines(targets.common_mode_v),
         figures=FIGURES,
@@ -263,8 +228,12 @@ def make_batch(kit, fingers, buffers, targets, candidates):
     )
 
 
-def score(kit, table, targets, candidate, fingers, figures_by_corner):
-    """Cost of one candidate from its worst corner, with the figures it was judged on."""
+def score(kit, table, targets, candidate, fixed, figures_by_corner):
+    """Cost of one candidate from its worst corner, with the figures it was judged on.
+
+    Offset, delay, the losing output's level and a decision at every corner are targets. The
+    mean current is the cost that the search lowers, and it is reported against CURRENT_UA.
+    """
     corners = list(figures_by_corner)
     column = lambda figure: {corner: figures_by_corner[corner][figure] for corner in corners}
     delay_corner, delay = max((engine.worst(column(f), "max") for f in ("delay_up_ns", "delay_down_ns")),
@@ -272,23 +241,24 @@ def score(kit, table, targets, candidate, fingers, figures_by_corner):
     wrong_corner, wrong = engine.worst(column("wrong_v"), "max")
     current_corner, current = engine.worst(column("current_ua"), "max")
     decided = engine.worst(column("decided"), "min")[1]
+    parts = parts_of(fixed, candidate)
     sigmas = {
-        corner: sigma_of(kit, table, candidate, fingers, figures["sensitivity_n"], figures["sensitivity_p"])
+        corner: sigma_of(kit, table, parts, {pair: figures[f"share_{pair}"] for pair in strongarm.PAIRS})
         for corner, figures in figures_by_corner.items()
     }
     sigma_corner, sigma = engine.worst(sigmas, "max")
-    area = sum(candidate[f"w_{name}"] * fingers[name] for name in fingers) * kit.length_um
+    area = sum((2 if name in strongarm.SIDED else 1) * fingers * width * series
+               for name, (fingers, width, series) in parts.items()) * kit.length_um
 
     # Add a penalty for each margin below zero
     margins = {
         "delay": engine.margin(delay, maximum=targets.delay_ns) / targets.delay_ns,
         "wrong": engine.margin(wrong, maximum=WRONG_LEVEL_V) / WRONG_LEVEL_V,
-        "current": engine.margin(current, maximum=targets.current_ua) / targets.current_ua,
-        "sigma": engine.margin(sigma, maximum=targets.sigma_mv) / targets.sigma_mv,
+        "sigma": engine.margin(sigma, maximum=targets.schematic_sigma_mv) / targets.schematic_sigma_mv,
         "decided": engine.margin(decided, minimum=1),
     }
     penalty = sum(-value for value in margins.values() if value < 0)
-    cost = current / targets.current_ua + sigma / targets.sigma_mv + area / 100.0 + 10 * penalty
+    cost = current / targets.current_ua + sigma / targets.schematic_sigma_mv + area / 1000.0 + 10 * penalty
     judged = {
         "worst_delay_ns": delay,
         "worst_delay_corner": delay_corner,
@@ -296,6 +266,7 @@ def score(kit, table, targets, candidate, fingers, figures_by_corner):
         "worst_wrong_corner": wrong_corner,
         "worst_current_ua": current,
         "worst_current_corner": current_corner,
+        "current_within_allowance": current <= targets.current_ua,
         "worst_sigma_mv": sigma,
         "worst_sigma_corner": sigma_corner,
         "sigma_mv": sigmas,
@@ -307,35 +278,36 @@ def score(kit, table, targets, candidate, fingers, figures_by_corner):
 
 
 class StrongArm(Block):
-    """The strong-arm comparator, its widths searched at fixed finger counts."""
+    """The clocked comparator, its widths searched at fixed finger counts."""
 
     name = "strongarm"
     search = {f"w_{name}": bounds for name, bounds in SEARCH.items()}
     figures = FIGURES
+    batch = 8
 
     def targets(self, spec, kit, arguments):
-        return strongarm.targets_from(spec)
+        path = getattr(arguments, "targets", None) or Path(arguments.root, "design", kit.name, "targets.toml")
+        return strongarm.targets_from(spec, path)
 
     def equations(self, kit, table, targets):
         parts, notes = equation_sizes(kit, table, targets)
-        start = {f"w_{name}": parts[name][1] for name in SEARCH}
-        fixed = {"fingers": {name: parts[name][0] for name in SEARCH},
-                 "buffers": {name: parts[name] for name in ("buffer_n", "buffer_p")}}
+        start = {f"w_{name}": parts[names[0]][1] for name, names in SEARCHED_PARTS.items()}
+        fixed = {"parts": {name: list(value) for name, value in parts.items()}}
         lines = [
-            "equations: " + ", ".join(f"{name} {count} x {width} um" for name, (count, width) in parts.items()),
-            f"equations: latch share {notes['latch_share']:.3f}, tau {notes['regeneration_tau_ns']:.2f} ns "
-            f"at slow_cold, current {notes['switching_current_ua']:.2f} uA",
+            "equations: " + ", ".join(f"{name} {count} x {width} um" for name, (count, width, _) in parts.items()),
+            f"equations: preamp gain {notes['preamp_gain_slow']:.1f} at slow_cold, input pair "
+            f"{notes['input_width_um']:.0f} um a side for {notes['input_sigma_mv']:.2f} mV",
         ]
         return start, fixed, notes, lines
 
     def make_batch(self, kit, table, targets, fixed, candidates):
-        return make_batch(kit, fixed["fingers"], fixed["buffers"], targets, candidates)
+        return make_batch(kit, fixed, targets, candidates)
 
     def score(self, kit, table, targets, candidate, fixed, figures_by_corner):
-        return score(kit, table, targets, candidate, fixed["fingers"], figures_by_corner)
+        return score(kit, table, targets, candidate, fixed, figures_by_corner)
 
     def incumbent(self, path):
-        """The design file as a candidate with its fingers and buffers, or None when there is no file.
+        """The design file as a candidate with its fixed parts, or None when there is no file.
 
         A file that cannot be read stops the sizing, so that nothing is written over it.
         """
@@ -345,50 +317,43 @@ class StrongArm(Block):
 
         # Map both input sides onto the one searched width
         sides = sizes["input_p"], sizes["input_n"]
-        if (sides[0].w_finger, sides[0].fingers) != (sides[1].w_finger, sides[1].fingers):
+        if (sides[0].w_finger, sides[0].fingers, sides[0].series) != (sides[1].w_finger, sides[1].fingers,
+                                                                        sides[1].series):
             raise DesignError(f"{path}: input_p and input_n differ, and the sizing can only judge a symmetric pair")
-        part_of = {name: "input_p" if name == "input" else name for name in SEARCH}
-        candidate = {f"w_{name}": sizes[part].w_finger for name, part in part_of.items()}
-        fingers = {name: sizes[part].fingers for name, part in part_of.items()}
-        buffers = {name: (sizes[name].fingers, sizes[name].w_finger) for name in ("buffer_n", "buffer_p")}
-        return candidate, {"fingers": fingers, "buffers": buffers}
+        candidate = {f"w_{name}": sizes[names[0]].w_finger for name, names in SEARCHED_PARTS.items()}
+        fixed = {"parts": {name: [size.fingers, size.w_finger, size.series] for name, size in sizes.items()}}
+        return candidate, fixed
 
     def write_design(self, path, kit, fixed, candidate, run):
         """Design file of the chosen sizes."""
-        fingers, buffers = fixed["fingers"], fixed["buffers"]
         lines = [
-            f"# Strong-arm comparator sizes, {kit.name}",
+            f"# Clocked comparator sizes, {kit.name}",
             f"# Written by `ortdroopsizer size --kit {kit.name} --block strongarm` in run {run.number}.",
             "# Widths are per finger in um, at the kit table's length.",
         ]
-        entries = {
-            "tail": (fingers["tail"], candidate["w_tail"]),
-            "input_p": (fingers["input"], candidate["w_input"]),
-            "input_n": (fingers["input"], candidate["w_input"]),
-            "latch_n": (fingers["latch_n"], candidate["w_latch_n"]),
-            "latch_p": (fingers["latch_p"], candidate["w_latch_p"]),
-            "reset": (fingers["reset"], candidate["w_reset"]),
-            "buffer_n": buffers["buffer_n"],
-            "buffer_p": buffers["buffer_p"],
-        }
-        for name, (count, width) in entries.items():
-            lines += ["", f"[device.{name}]", f"w_finger = {width:.3f}", f"fingers = {count}"]
+        for name, (fingers, width, series) in parts_of(fixed, candidate).items():
+            lines += ["", f"[device.{name}]", f"w_finger = {width:.3f}", f"fingers = {fingers}"]
+            if series > 1:
+                lines.append(f"series = {series}")
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text("\n".join(lines) + "\n")
 
     def report(self, targets, notes, fixed, chosen):
+        parts = parts_of(fixed, chosen["candidate"])
         return [
             "## Targets", "",
             "| Target | Value |", "|---|---|",
-            f"| offset sigma at every corner, by Pelgrom with measured latch shares | {targets.sigma_mv:.2f} mV |",
+            f"| offset sigma at every corner, by Pelgrom with measured shares, on the schematic | "
+            f"{targets.schematic_sigma_mv:.2f} mV, the target of {targets.sigma_mv:.2f} mV over {strongarm.LAYOUT_MARGIN:g} |",
             f"| decision delay for {TEST_INPUT_MV:g} mV, every corner | {targets.delay_ns:g} ns |",
-            f"| mean supply current at {targets.clock_mhz:g} MHz, every corner | {targets.current_ua:g} uA |",
+            f"| mean supply current at {targets.clock_mhz:g} MHz, lowered and reported | {targets.current_ua:g} uA |",
+            f"| targets file | {targets.targets_file}, loop run {targets.loop_run} |",
             "", "## Equations", "",
             "| Figure | Value |", "|---|---|",
             *(f"| {name} | {value:.4g} |" for name, value in notes.items()),
             "", "## Chosen sizes", "",
-            "| Parameter | Width per finger (um) | Fingers |", "|---|---|---|",
-            *(f"| {name} | {chosen['candidate'][f'w_{name}']:.3f} | {fixed['fingers'][name]} |" for name in SEARCH),
+            "| Part | Width per finger (um) | Fingers | Series |", "|---|---|---|---|",
+            *(f"| {name} | {width:.3f} | {fingers} | {series} |" for name, (fingers, width, series) in parts.items()),
         ]
 
 
