@@ -39,8 +39,9 @@ as written, and run 7 models the accepted design.
 What this release builds
 ------------------------
 
-This release builds the strong-arm comparator through the whole chain. Its
-schematic is rendered from a Jinja2 template and its layout is drawn in Magic.
+This release builds the clocked comparator, a double-tail latch, through the
+whole chain. Its schematic is rendered from a Jinja2 template and its layout is
+drawn in Magic.
 The offset bench benches/sky130/offset.sp measures each mismatch sample and
 carries a second ramp method. The signoff command judges offset_sigma and
 offset_spread over 40 mismatch samples, runs DRC, LVS and extraction, and
@@ -288,12 +289,11 @@ it is built, as the plan now states it.
        each comparator beside it. That room is 1.76 mV at tt, 1.46 mV at
        fast_hot, 1.64 mV at fast_cold, 2.14 mV at slow_cold and 2.08 mV at tt
        and 0.95 V. With an offset sigma of 1.4 mV on each comparator, 39 of
-       40 offset draws pass at fast_cold and 39 of 40 at fast_hot. Still
-       open: the strong-arm of this release has a sigma of 3.66 mV at tt in
-       its signoff report, far above the 1.4 mV target. An earlier sizing run
-       of the strong-arm (run 3 of ortdroopsizer size) tried a target of
-       2 mV with an earlier estimate of the latch share, and none of its 64
-       candidates met the current target. The ctcomp reaches an offset sigma
+       40 offset draws pass at fast_cold and 39 of 40 at fast_hot. The
+       clocked comparator, now a double-tail latch (run 25 of ortdroopsizer
+       size), has a sigma of 1.08 mV at tt, 1.38 mV at slow_cold and 1.09 mV
+       at fast_hot over 40 samples on its extracted layout in its signoff
+       report, within the 1.4 mV target. The ctcomp reaches an offset sigma
        of 2.50 mV at fast_hot over 40 samples on its schematic (run 14 of
        its benches). The loop model with that sigma on the ctcomp and 1.4 mV
        on each strong-arm still passes 39 of 40 draws at fast_hot and at

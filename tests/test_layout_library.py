@@ -302,6 +302,16 @@ PAIRS = [
     *fails("pair_gate", "unknown_side", "pair_gate {p {part left gate gp drain dp}} n", 'key "n" not known'),
     *missing("pair_gate", "pair_gate {p {part left gate gp drain dp}}"),
 
+    *ok("pair_halves", "halves", "pair_halves {part left gate gp drain dp} {part right gate gn drain dn}",
+        "p {part left gate gp drain dp} n {part right gate gn drain dn}"),
+    *fails("pair_halves", "no_gate", "pair_halves {part left drain dp} {part right gate gn drain dn}",
+           "pair half p has no gate"),
+    *fails("pair_halves", "no_size", "pair_halves {part left gate gp drain dp} {part absent gate gn drain dn}",
+           "part absent has no size"),
+    *fails("pair_halves", "series_part", "pair_halves {part left gate gp drain dp} {part stacked gate gn drain dn}",
+           "part stacked: a pair row draws one device per finger"),
+    *missing("pair_halves", "pair_halves {part left gate gp drain dp}"),
+
     *ok("pair_row", "equal", "pair_row {part left gate gp drain dp} {part right gate gn drain dn} c",
         "{region c} {gate gp left} {region dp} {gate gp left} {region c} {break centre} {region c {}} "
         "{gate gn right} {region dn {}} {gate gn right} {region c {}}"),

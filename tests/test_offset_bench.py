@@ -337,10 +337,10 @@ def test_search_lines_keep_their_settings():
     print("offset: search lines of 7 steps over 20 mV, flagging the ends")
     lines = strongarm_benches.search_lines("trip", 0.9, ends="flag", steps=7, range_mv=20.0)
     assert "let low = -0.020000" in lines and "let high = 0.020000" in lines and "let steps = 7" in lines
-    assert lines.count("    let decided = 0") == 2 and "quit 1" not in "\n".join(lines)
+    assert lines.count("      let decided = 0") == 2 and "quit 1" not in "\n".join(lines)
     assert lines[-1] == "let trip = 1000 * (low + high) / 2"
     stopping = strongarm_benches.search_lines("trip", 0.9)
-    assert "let decided = 0" not in "\n".join(stopping) and stopping.count("    quit 1") == 2
+    assert "let decided = 0" not in "\n".join(stopping) and stopping.count("      quit 1") == 2
 
 
 @pytest.mark.parametrize("options, message", [

@@ -70,10 +70,9 @@ proc pair_gate {halves side} {
     return [list gate [dict get $halves $side gate] [dict get $halves $side part]]
 }
 
-# Build a pair row
-# Each half is a dict of part, gate and drain, and both share the common source. An equal pair is drawn as a
-# mirror image about x = 0, and an unequal one is split at the common region nearest its middle.
-proc pair_row {p n common} {
+# Check both halves of a pair
+# Each half names its part, gate and drain, and each part needs a size of one device per finger.
+proc pair_halves {p n} {
     set halves [dict create p $p n $n]
     foreach side {p n} {
         foreach key {part gate drain} {
@@ -89,6 +88,14 @@ proc pair_row {p n common} {
             error "part $part: a pair row draws one device per finger"
         }
     }
+    return $halves
+}
+
+# Build a pair row
+# Each half is a dict of part, gate and drain, and both share the common source. An equal pair is drawn as a
+# mirror image about x = 0, and an unequal one is split at the common region nearest its middle.
+proc pair_row {p n common} {
+    set halves [pair_halves $p $n]
     set part_p [dict get $p part]
     set part_n [dict get $n part]
     set units [pair_units $::fingers($part_p) $::fingers($part_n)]
@@ -146,21 +153,7 @@ proc centroid_units {count} {
 # Each half is a dict of part, gate and drain as for pair_row. The region on the centre of an even pair is
 # marked so that place puts it on x = 0, and an odd pair is drawn as pair_row draws it.
 proc centroid_row {p n common} {
-    set halves [dict create p $p n $n]
-    foreach side {p n} {
-        foreach key {part gate drain} {
-            if {![dict exists $halves $side $key]} {
-                error "pair half $side has no $key"
-            }
-        }
-        set part [dict get $halves $side part]
-        if {![info exists ::fingers($part)]} {
-            error "part $part has no size"
-        }
-        if {[info exists ::series($part)] && $::series($part) != 1} {
-            error "part $part: a pair row draws one device per finger"
-        }
-    }
+    set halves [pair_halves $p $n]
     set count $::fingers([dict get $p part])
     if {$count != $::fingers([dict get $n part])} {
         error "a common-centroid pair needs the same count on both sides"

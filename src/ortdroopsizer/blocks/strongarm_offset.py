@@ -77,6 +77,17 @@ def probe_netlist(text, kit):
     return "\n".join(lines) + "\n"
 
 
+def one_number(word, what):
+    """A finite number from a word of a log or a kit file, or ModelError naming what it is."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise ModelError(f"{what} is not a number: {word!r}") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{what} is not finite: {word!r}")
+    return value
+
+
 def share_batch(kit, sizes, common_mode_v, netlist=None):
     """One comparator's trip point and the share of each pair, for a design of fixed sizes.
 
@@ -148,12 +159,7 @@ def read_draws(log, names):
     """Threshold draw of each named instance in V from an ngspice log, or ModelError."""
     values = {}
     for match in DRAW_LINE.finditer(log):
-        try:
-            value = float(match["value"])
-        except ValueError:
-            raise ModelError(f"draw of {match['name']} is not a number: {match['value']!r}") from None
-        if not math.isfinite(value):
-            raise ModelError(f"draw of {match['name']} is not finite: {match['value']!r}")
+        value = one_number(match["value"], f"draw of {match['name']}")
         if values.setdefault(match["name"], value) != value:
             raise ModelError(f"draw of {match['name']} is printed twice with two values")
     missing = [name for name in names if name.lower() not in values]
@@ -173,11 +179,8 @@ def kit_coefficient_mv_um(kit, polarity):
     found = re.findall(rf"^\+?\s*sw_mm_vth0_{re.escape(model)}\s*=\s*(\S+)", path.read_text(), re.M)
     if len(found) != 1:
         raise ModelError(f"{path}: {len(found)} mismatch coefficients of {model}, where one was due")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ModelError(f"{path}: the mismatch coefficient of {model} is not a number: {found[0]!r}") from None
-    if not value > 0 or math.isinf(value):
+    value = one_number(found[0], f"{path}: the mismatch coefficient of {model}")
+    if not value > 0:
         raise ModelError(f"{path}: the mismatch coefficient of {model} is not positive: {found[0]!r}")
     return 1000 * value
 
@@ -256,13 +259,7 @@ def read_offset(log):
     found = re.findall(r"^offset_mv = (\S+)$", log, re.M)
     if len(found) != 1:
         raise ModelError(f"{len(found)} lines print offset_mv, where one was due")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ModelError(f"offset_mv is not a number: {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise ModelError(f"offset_mv is not finite: {found[0]!r}")
-    return value
+    return one_number(found[0], "offset_mv")
 
 
 def sample(kit, corner, sizes, common_mode_v, seed, folder):

@@ -52,7 +52,7 @@ Every coordinate and size is a whole number of nm on the 5 nm grid. `nm`, `posit
 | `rules.tcl` | the drawn rules in `rule`, `nm`, `positive_nm`, `whole_count`, `um`, `rect`, `square`, `half_down` |
 | `sizes.tcl` | `read_sizes` |
 | `rows.tcl` | `chain`, `mirror_half`, `mirror_elements`, `place`, `fill_row`, `device_row`, `pins`, `draw_row` |
-| `pairs.tcl` | `pair_units`, `pair_elements`, `pair_gate`, `pair_row`, `centroid_units`, `centroid_row`, `flank`, `nest_pair`, `dummy_ends`, `gate_centroid` |
+| `pairs.tcl` | `pair_units`, `pair_elements`, `pair_gate`, `pair_halves`, `pair_row`, `centroid_units`, `centroid_row`, `flank`, `nest_pair`, `dummy_ends`, `gate_centroid` |
 | `lanes.tcl` | `lane_plan` and its helpers, `lane_heights`, `draw_lanes`, `draw_verticals`, `place_verticals`, `pin_centre`, `spread_verticals` |
 | `stack.tcl` | `lane_fit`, `stack_rows`, `join_plate`, `draw_plate` |
 | `taps.tcl` | `size_ring`, `draw_tap`, `draw_well_tap`, `draw_ring`, `draw_ring_arms` |
