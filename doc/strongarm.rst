@@ -33,15 +33,18 @@ also the sources of the NMOS latch pair. At VDD = 0.95 V and a common mode of
 threshold, and by then the input pair's drains are within a few tens of mV of
 its common source. The pair has left saturation and lost its gain just when
 the latch takes over, so the latch's threshold mismatch reaches the input
-nearly undivided. A gate shift of one device at a time, run on the extracted
-netlist of that design at slow_cold, gave each NMOS latch finger a share of
-0.28, or 0.56 for one side of two fingers, against 1.10 for a side of the
-input pair. Its offset sigma on the extracted layout was 3.66 mV at tt, 6.66 mV
-at slow_cold and 3.99 mV at fast_hot over 40 samples (``signoff sim
+nearly undivided. Its offset sigma on the extracted layout was 3.66 mV at tt,
+6.66 mV at slow_cold and 3.99 mV at fast_hot over 40 samples (``signoff sim
 signoff/dldo_sky130.toml offset --corner tt,slow_cold,fast_hot --samples 40``
-on the last commit of that design). Wider NMOS latch devices raised the share
-at slow_cold instead of lowering the sigma, so no size of that circuit reaches
-1.4 mV there.
+on commit b022ebb, the last of that design). Scratch runs of a gate shift on
+one device at a time, which are not kept, gave each NMOS latch finger a share
+of 0.28 at slow_cold on that extracted netlist, or 0.56 for a side of two
+fingers, against 1.10 for a side of the input pair. In scratch trials of other
+sizes on the schematic, wider NMOS latch devices raised that share at
+slow_cold, from 0.57 to 1.24 a side. None of four trials with a wider input
+pair or latch, two of them with 1 fF of wiring added across each NMOS latch
+device, came below 6 mV there, against 4.1 mV estimated for the design itself
+on its schematic.
 
 In the double-tail latch the input pair only has to discharge its drains from
 VDD to the release devices' threshold, about 0.4 V at slow_cold, and the tail
@@ -238,10 +241,11 @@ shares and the estimate of the design at every corner into a run folder. With
 extracted netlist, which it finds by their nets, so that the shares include
 the wiring.
 
-The sizing of the first release left out the reset devices and the output
-inverters, whose shares were measured here, and its NMOS latch share came from
-the schematic only. On that cell the wiring doubled the NMOS latch share at
-slow_cold, from 0.145 a finger on the extracted netlist without its wiring
+The sizing of the first release counted the input pair and the two latch
+pairs only, with shares from the schematic. Scratch runs of a gate shift on
+each device of copies of that cell's extracted netlist at slow_cold, which are
+not kept, found the output reset devices at a share of 0.05 each and the wiring
+doubling the NMOS latch share, from 0.145 a finger without the wiring
 capacitors to 0.28 with them. A 1 fF capacitor between the drain and the
 source nets of each NMOS latch device did most of it. That is why the earlier
 estimate was 1.34 times below the measured sigma.
@@ -282,10 +286,11 @@ there. At tt and fast_hot the wiring adds 2% and 5%. Each estimate lies within
 ``tests/test_strongarm_offset_model.py`` holds the model to one sample. It
 measures the shares at tt, finds the trip point of seed 14 on a test design,
 reads every device's delvto draw in that run and in a run without mismatch,
-and predicts the trip point from the draws. The kit's pfet_01v8_lvt moves its
-constant-current threshold by 0.89 V per volt of delvto, the ratio of the
-device table's Pelgrom coefficient to the kit's own, and the prediction
-converts each draw by that ratio. One run gave −2.288 mV predicted against
+and predicts the trip point from the draws. The device table's Pelgrom
+coefficient, which is measured on the constant-current threshold, is 0.89
+times the kit's own coefficient of the delvto draw for the pfet_01v8_lvt and
+0.99 times for the nfet_01v8_lvt. The prediction converts each draw into a
+gate shift by that ratio. One run gave −2.288 mV predicted against
 −2.081 mV measured, a miss of 9.9% against a limit of 15%. Without the
 conversion the miss was 19%.
 

@@ -88,13 +88,6 @@ def test_common_source_and_tail_width():
     assert strongarm.tail_width(720.0, 24.0, 0.05, 720.0, 0.404, 0.301) == pytest.approx(0.7863, rel=0.002)
 
 
-def test_switching_current_matches_hand_calculation():
-    print("equations: switching current")
-    # 100 fF x 1.05 V x 10 MHz = 1.05 uA, and 50 fF x 0.95 V x 10 MHz = 0.475 uA
-    assert strongarm.switching_current_ua(100.0, 1.05, 10.0) == pytest.approx(1.05, rel=1e-6)
-    assert strongarm.switching_current_ua(50.0, 0.95, 10.0) == pytest.approx(0.475, rel=1e-6)
-
-
 # Finger split
 
 

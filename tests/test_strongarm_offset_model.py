@@ -335,3 +335,71 @@ def test_equivalents_scale_a_draw():
     scaled = model.predicted_offset_mv({"latch_p": 0.1}, parts, found, draws, nominal, {"n": 1.0, "p": 0.9})
     assert plain == pytest.approx(-0.1)
     assert scaled == pytest.approx(-0.09)
+
+
+# Gate shifts in a drawn or extracted netlist
+
+
+def shifted_gates(text):
+    """Instance name and gate net of every transistor line."""
+    return {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("X")}
+
+
+def test_probe_netlist_shifts_the_template_probes():
+    print("offset model: shifts found by nets against the template's probes")
+    kit = get_kit("sky130")
+    part = sizes()
+    found = shifted_gates(model.probe_netlist(render("sky130", "strongarm", part), kit))
+    probed = shifted_gates(render("sky130", "strongarm", part, probe=True))
+    assert found == probed
+    assert sum(gate.startswith("shift_") for gate in found.values()) == sum(
+        part[strongarm.PAIRS[pair][0]].fingers * part[strongarm.PAIRS[pair][0]].series for pair in strongarm.PAIRS)
+
+
+def test_probe_netlist_adds_one_source_for_each_pair():
+    print("offset model: one gate-shift source for each pair, inside the subcircuit")
+    text = model.probe_netlist(render("sky130", "strongarm", sizes()), get_kit("sky130"))
+    sources = re.findall(r"^Vshift_(\w+) shift_\1 (\S+) 0$", text, re.M)
+    assert dict(sources) == {"input": "INP", "reset": "CLK", "latch_p": "out_n", "latch_n": "out_n",
+                             "release": "drain_p"}
+    assert text.index("Vshift_") < text.index(".ends")
+
+
+def test_probe_netlist_fails_on_a_missing_device():
+    print("offset model: an extracted netlist with one n-side release device missing")
+    text = render("sky130", "strongarm", sizes())
+    lines = text.splitlines()
+    gone = next(index for index, line in enumerate(lines) if line.startswith("Xrelease_n_0 "))
+    with pytest.raises(ModelError, match="pair release has"):
+        model.probe_netlist("\n".join(lines[:gone] + lines[gone + 1:]), get_kit("sky130"))
+
+
+def test_probe_netlist_fails_on_a_foreign_device():
+    print("offset model: a device of another model")
+    text = render("sky130", "strongarm", sizes()).replace(
+        ".ends strongarm", "Xodd out_p out_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35\n.ends strongarm")
+    with pytest.raises(ModelError, match="neither of the kit's two devices"):
+        model.probe_netlist(text, get_kit("sky130"))
+
+
+def test_probe_netlist_fails_without_its_end():
+    print("offset model: a netlist cut before .ends")
+    text = render("sky130", "strongarm", sizes()).replace(".ends strongarm", "")
+    with pytest.raises(ModelError, match="no .ends line"):
+        model.probe_netlist(text, get_kit("sky130"))
+
+
+# Command line
+
+
+def test_command_stops_on_an_unknown_kit(capsys):
+    print("offset model: command on kit nokit")
+    assert model.main(["--kit", "nokit", "--root", str(ROOT)]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_command_stops_on_a_missing_netlist(tmp_path, capsys):
+    print("offset model: command with a netlist that does not exist")
+    assert model.main(["--kit", "sky130", "--root", str(ROOT), "--design", str(DESIGN),
+                       "--netlist", str(tmp_path / "absent.spice")]) == 2
+    assert "no such netlist" in capsys.readouterr().err

@@ -161,7 +161,3 @@ def split_fingers(total_um, minimum_um, largest_um=MAX_FINGER_UM, step=1):
     width = max(minimum_um, math.ceil(total_um / fingers / 0.005) * 0.005)
     return fingers, round(width, 3)
 
-
-def switching_current_ua(capacitance_ff, vdd_v, clock_mhz):
-    """Mean supply current of nodes charged once a cycle."""
-    return capacitance_ff * 1e-15 * vdd_v * clock_mhz * 1e6 * 1e6

@@ -56,7 +56,7 @@ def probe_netlist(text, kit):
 
     Each side of a pair must hold the same number of devices, so that a device left out shows.
     """
-    lines, counts, gates = [], {}, {}
+    lines, counts, gates, ended = [], {}, {}, False
     for line in text.splitlines():
         words = line.split()
         if words[:1] and words[0][:1] in "Xx" and len(words) >= 6:
@@ -68,8 +68,13 @@ def probe_netlist(text, kit):
                     words = [words[0], words[1], f"shift_{pair}", *words[3:]]
                     line = " ".join(words)
         if words[:1] and words[0].lower() == ".ends":
+            if ended:
+                raise ModelError("the netlist holds more than one subcircuit")
             lines += [f"Vshift_{pair} shift_{pair} {gate} 0" for pair, gate in gates.items()]
+            ended = True
         lines.append(line)
+    if not ended:
+        raise ModelError("the netlist has no .ends line to close the comparator")
     for pair in strongarm.PAIRS:
         if counts.get((pair, "p"), 0) == 0 or counts.get((pair, "p")) != counts.get((pair, "n")):
             raise ModelError(f"pair {pair} has {counts.get((pair, 'p'), 0)} devices on its p side and "
