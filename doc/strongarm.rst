@@ -396,6 +396,170 @@ first OUTP decision. ``tests/test_offset_bench.py`` runs both on a test design
 with the kit's mismatch models and requires them to agree within 0.5 mV.
 
 
+Kickback
+--------
+
+When CLK rises, a channel forms under the input pair's gates, and its drains
+and common source fall to VSS. The gates take that charge from the lines that
+drive INP and INN, and give it back when CLK falls. ``python -m
+ortdroopsizer.blocks.strongarm_kickback --kit sky130`` simulates one decision
+of both instances on the schematic at each corner. The bench holds VOUT at light load through
+the switch bank, the 100 pF output capacitor and the 4 Ω strap. The bank is
+modelled as 250 Ω, the 50 mV across it at VIN = 0.95 V over the 0.2 mA light
+load. The fine instance compares VOUT against VREF behind each of the reference
+lines below, and the coarse one against an ideal VREFH. The output impedance of
+the receiver's bias block is not specified, so the bench spans a range of lines.
+
+.. list-table:: Reference lines of the kickback bench
+   :header-rows: 1
+
+   * - Line
+     - Source resistance
+     - Decoupling
+   * - ideal
+     - none
+     - none
+   * - buffer_100_ohm
+     - 100 Ω
+     - none
+   * - divider_1k_100p
+     - 1 kΩ
+     - 100 pF
+   * - divider_10k_1p
+     - 10 kΩ
+     - 1 pF
+   * - matched_500_ohm_50p
+     - 500 Ω
+     - 50 pF
+
+Each input pin takes 237 fC at slow_cold, 262 fC at tt and 297 fC at fast_hot
+while CLK is high, and both instances take theirs from the output capacitor.
+VOUT therefore dips by 3.9 mV, 4.4 mV and 5.0 mV at every CLK rise (run 34).
+The trip shift below is the fine instance's trip point behind each line less
+its trip point with both lines ideal.
+
+.. list-table:: Trip shift of the fine instance in run 34 (mV)
+   :header-rows: 1
+
+   * - Reference line
+     - VREF dip at tt
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ideal
+     - 0
+     - 1.56
+     - 1.32
+     - 1.84
+   * - buffer_100_ohm
+     - 13.4
+     - −1.79
+     - −1.15
+     - −2.27
+   * - divider_1k_100p
+     - 2.5
+     - 0.85
+     - 0.71
+     - 1.03
+   * - divider_10k_1p
+     - 134
+     - no decision
+     - −48.9
+     - no decision
+   * - matched_500_ohm_50p
+     - 4.5
+     - 0.20
+     - 0.13
+     - 0.24
+
+With an ideal VREF, VOUT's dip reaches one input only, and the trip point moves
+up by 1.3 mV to 1.8 mV. That moves the fine loop's valley up, away from VREFL,
+but the droop comparator sees the dip itself, up to 5 mV toward VREFL at every
+CLK rise. A stiff buffer without decoupling overshoots the other way, and a weak
+divider without decoupling leaves no decision within ±50 mV. The kick becomes
+common mode when VREF dips as VOUT does. A line of 500 Ω and 50 pF has VOUT's
+time constant and half its capacitance, for the charge of one instance, and it
+leaves 0.13 mV to 0.24 mV. The tile must therefore give the fine instance's VREF
+pin a line matched to VOUT's in this way. The coarse instance sees the same dip
+against VREFH, which this bench holds ideal, so VREFH needs the same care. The
+dip on VOUT stays, and it belongs to the tile's offset budget. Both are open
+items of the tile in ``signoff/pending``.
+
+``tests/test_strongarm_kickback.py`` runs the bench at tt and holds three
+figures to hand figures. The channel charge W L C_gg (VREF − V_T) of one side
+is 212 fC against 262 fC measured, since the overlap charge of the drains' fall
+is left out. Two pins' charge on 100 pF is a dip of 5.24 mV against 4.43 mV,
+since the bank returns part of it while CLK is high. The mean of VOUT's dip
+while the input pair integrates is 1.50 mV against a trip shift of 1.56 mV.
+
+Noise
+-----
+
+The comparator's noise is measured in the time domain, since a clocked
+comparator has no static operating point for a .noise analysis. ``python -m
+ortdroopsizer.blocks.strongarm_noise --kit sky130`` adds a 0 V source to the
+common net of each side of the input, release and latch pairs, and a noise
+current across that side with the density 2 q I of the current that the source
+carries. That is the channel noise of a device in weak inversion, and it is
+zero while a device is off. Each current is a trnoise source of 50 ps samples
+scaled by the side's own current, so that it follows the side through the
+decision. Each decision is a transient of its own from the reset state. The
+command runs 150 decisions with the input one hand sigma above the noiseless
+trip point and 150 one hand sigma below it, and the two fractions of OUTP
+decisions give the sigma through the normal distribution. The decks run the
+schematic with fixed seeds, but ngspice's trnoise does not repeat between runs,
+so a rerun moves the figure by about its standard error.
+
+The hand estimate counts the input pair alone. A side that passes the charge Q
+while it integrates carries shot noise of variance q Q, so the difference of
+the two sides' charges has a variance of 2 q Q. An input difference moves that
+difference by the pair's charge gain, which gives σ = √(2 q Q) / gain. A
+noiseless deck measures Q on the INP side from the CLK edge until its drain has
+fallen by 0.4 V, and the gain from two decisions 0.5 mV either side of the trip
+point over the same window. In weak inversion the gain would be Q / (n kT/q).
+The measured gain is about half of that. The tail node sits near 0.8 V at the
+CLK edge in every charge deck, so the pair starts at a large overdrive while
+the tail pulls that node down, and the charge it passes then carries less gain
+than in weak inversion. The share of each phase was not measured.
+
+.. list-table:: Input-referred noise sigma (µV)
+   :header-rows: 1
+
+   * - Corner
+     - Charge of one side (fC)
+     - Charge gain (fC/mV)
+     - Weak inversion, by hand
+     - Hand
+     - Input pair noisy (run 36)
+     - Every pair noisy (run 35)
+   * - tt
+     - 175.5
+     - 2.460
+     - 48.9
+     - 96.4
+     - 89 ± 7
+     - 98 ± 9
+   * - slow_cold
+     - 167.7
+     - 2.596
+     - 45.6
+     - 89.3
+     - 88 ± 8
+     - 86 ± 7
+   * - fast_hot
+     - 185.0
+     - 2.220
+     - 56.9
+     - 109.7
+     - 99 ± 8
+     - 100 ± 8
+
+The second stage adds no noise that 150 decisions a side can resolve. The
+noise sigma of about 0.1 mV adds less than 0.3% to an offset sigma of 1.4 mV
+in quadrature. ``tests/test_strongarm_noise.py`` runs 100 decisions a side at
+tt with the input pair noisy, and holds the sigma within a factor of 0.6 to 1.6
+of the hand figure.
+
 Results
 -------
 

@@ -1,0 +1,4 @@
+# Loop targets without the strap of the switch bank
+
+[bank]
+fine_width_um = 1.3

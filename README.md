@@ -42,6 +42,8 @@ and then run each command from that folder as it is written here. `python` is th
 | `ortdroopsizer loop --kit sky130 [--corner C] [--seed S] [--design FILE] [--workers N] [--write-targets]` | Runs the closed-loop behavioural model of the regulator through every case at every corner, and judges the loop design (`design/sky130/loop.toml` unless you give `--design`) |
 | `python -m ortdroopsizer.blocks.strongarm_benches --kit sky130` | Writes the clocked comparator's offset deck `benches/sky130/offset.sp`, whose bisection the sizing and the offset model share |
 | `python -m ortdroopsizer.blocks.strongarm_offset --kit sky130 [--design F] [--netlist N] [--common-mode V]` | Measures each pair's share of the clocked comparator's offset by a gate shift at every corner, on its template or on a drawn or extracted netlist N, and estimates the offset sigma, into a run folder |
+| `python -m ortdroopsizer.blocks.strongarm_kickback --kit sky130 [--design F]` | Simulates one decision of both clocked comparators on the VOUT line at every corner, with VREF behind a range of source impedances, and reports the charge into each pin, the dip of each line and the trip shift, into a run folder |
+| `python -m ortdroopsizer.blocks.strongarm_noise --kit sky130 [--design F] [--decisions N] [--noisy PAIRS]` | Counts decisions under channel noise on each side of the clocked comparator's trip point at every corner, and reports its input-referred noise sigma beside a hand estimate, into a run folder |
 | `python -m ortdroopsizer.devices --kit K` | Extracts the device data that the equations use into `design/K/devices.toml` |
 | `python -m ortdroopsizer.switches --kit sky130` | Tabulates with ngspice the current of the power-switch unit against gate drive and drain drop at each corner into `design/sky130/switches.toml`, which the loop model reads |
 | `python scripts/benchmark_engine.py` | Times 20 strong-arm candidates through one batch deck against 20 fresh ngspice runs |
