@@ -78,13 +78,13 @@ def test_reader_keeps_no_trip_without_a_decision():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("trip_ideal_mv = 0.00610352\n", ""), "no trip_ideal_mv"),
+    (lambda text: text.replace("trip_ideal_mv = 0.00610352\n", ""), "0 lines print trip_ideal_mv"),
     (lambda text: text.replace("vout_dip_mv_ideal = 4.4279", "vout_dip_mv_ideal = nan"), "not finite"),
     (lambda text: text.replace("charge_inp_fc_ideal = 262.011", "charge_inp_fc_ideal = 26x2"), "not a number"),
-    (lambda text: text + "trip_ideal_mv = 0.1\n", "printed twice"),
+    (lambda text: text + "trip_ideal_mv = 0.1\n", "2 lines print trip_ideal_mv"),
     (lambda text: text.replace("decided_ideal = 1", "decided_ideal = 2"), "neither 0 nor 1"),
     (lambda text: text + "Error: measure  charge_p  integ : out of interval\n", "log line"),
-    (lambda text: "", "no trip_ideal_mv"),
+    (lambda text: "", "0 lines print trip_ideal_mv"),
 ])
 def test_reader_refuses_bad_logs(change, message):
     print(f"strongarm_kickback: reader refuses a log with {message}")

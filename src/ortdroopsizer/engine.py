@@ -163,6 +163,38 @@ def run_plain(kit, folder, name, text):
     return result.returncode, log
 
 
+def printed_figures(text, names, error):
+    """Each named figure from its one 'name = number' line of a plain deck's log, or error.
+
+    An ngspice error line anywhere in the log, a figure printed on no line or on two, and a word that
+    is not a finite number all raise error.
+    """
+    lines = text.splitlines()
+
+    # Stop on ngspice errors
+    for line_number, line in enumerate(lines, start=1):
+        if ERROR_LINE.search(line):
+            raise error(f"log line {line_number}: {line.strip()}")
+
+    # Read each figure once
+    values = {}
+    for name in names:
+        pattern = re.compile(rf"\s*{re.escape(name)}\s*=(.*)")
+        found = [(line_number, match.group(1).strip()) for line_number, line in enumerate(lines, start=1)
+                 for match in [pattern.fullmatch(line)] if match]
+        if len(found) != 1:
+            raise error(f"{len(found)} lines print {name}, where one was due")
+        line_number, word = found[0]
+        try:
+            value = float(word)
+        except ValueError:
+            raise error(f"log line {line_number}: {name} is not a number: {word!r}") from None
+        if not math.isfinite(value):
+            raise error(f"log line {line_number}: {name} is not finite: {word!r}")
+        values[name] = value
+    return values
+
+
 def parse_log(text, deck, figures, count):
     """Figures of every candidate from one deck's log, or EngineError."""
     lines = text.splitlines()

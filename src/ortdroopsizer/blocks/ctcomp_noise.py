@@ -1,7 +1,6 @@
 """Droop comparator noise."""
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
@@ -187,30 +186,7 @@ def noise_deck_text(kit, corner, sizes, conditions):
 
 def figures_of(text, names):
     """Each named figure from its one 'name = number' line of a log, or NoiseError."""
-    lines = text.splitlines()
-
-    # Stop on ngspice errors
-    for line_number, line in enumerate(lines, start=1):
-        if engine.ERROR_LINE.search(line):
-            raise NoiseError(f"log line {line_number}: {line.strip()}")
-
-    # Read each figure once
-    values = {}
-    for name in names:
-        pattern = re.compile(rf"\s*{re.escape(name)}\s*=(.*)")
-        found = [(line_number, match.group(1).strip()) for line_number, line in enumerate(lines, start=1)
-                 for match in [pattern.fullmatch(line)] if match]
-        if len(found) != 1:
-            raise NoiseError(f"{len(found)} lines print {name}, where one was due")
-        line_number, word = found[0]
-        try:
-            value = float(word)
-        except ValueError:
-            raise NoiseError(f"log line {line_number}: {name} is not a number: {word!r}") from None
-        if not math.isfinite(value):
-            raise NoiseError(f"log line {line_number}: {name} is not finite: {word!r}")
-        values[name] = value
-    return values
+    return engine.printed_figures(text, names, NoiseError)
 
 
 def noise_of(text):

@@ -1,8 +1,6 @@
 """Clocked comparator kickback."""
 
 import argparse
-import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -38,9 +36,6 @@ HIGH_NS = 50.0
 
 # Figures of each reference case
 CASE_FIGURES = ("charge_inp_fc", "charge_inn_fc", "vout_dip_mv", "vref_dip_mv", "mean_dip_mv", "trip_mv")
-
-# One figure line of the log
-FIGURE = re.compile(r"^(?P<name>[a-z_0-9]+) = (?P<value>\S+)$", re.M)
 
 
 class KickbackError(RuntimeError):
@@ -195,34 +190,15 @@ def read_figures(log):
     Each case gives {figure: value} with decided 1 or 0, and a trip shift from the ideal trip
     point where it decided. A case whose search found no decision within the range keeps no trip.
     """
-    for line_number, line in enumerate(log.splitlines(), start=1):
-        if engine.ERROR_LINE.search(line):
-            raise KickbackError(f"log line {line_number}: {line.strip()}")
-
-    # Read each figure once
-    printed = {}
-    for match in FIGURE.finditer(log):
-        if match["name"] in printed:
-            raise KickbackError(f"{match['name']} is printed twice")
-        printed[match["name"]] = match["value"]
-
-    def value(name):
-        if name not in printed:
-            raise KickbackError(f"the log prints no {name}")
-        try:
-            number = float(printed[name])
-        except ValueError:
-            raise KickbackError(f"{name} is not a number: {printed[name]!r}") from None
-        if not math.isfinite(number):
-            raise KickbackError(f"{name} is not finite: {printed[name]!r}")
-        return number
+    names = ["trip_ideal_mv", *(f"{name}_{label}" for label in REFERENCES for name in (*CASE_FIGURES, "decided"))]
+    values = engine.printed_figures(log, names, KickbackError)
 
     # Shift each case from the ideal trip point
-    ideal = value("trip_ideal_mv")
+    ideal = values["trip_ideal_mv"]
     cases = {}
     for label in REFERENCES:
-        figures = {name: value(f"{name}_{label}") for name in CASE_FIGURES}
-        decided = value(f"decided_{label}")
+        figures = {name: values[f"{name}_{label}"] for name in CASE_FIGURES}
+        decided = values[f"decided_{label}"]
         if decided not in (0, 1):
             raise KickbackError(f"decided_{label} is {decided:g}, neither 0 nor 1")
         figures["decided"] = int(decided)

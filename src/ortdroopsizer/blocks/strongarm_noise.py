@@ -60,9 +60,6 @@ BOLTZMANN_J_K = 1.380649e-23
 CHARGE_FIGURES = ("trip_mv", "charge_fc", "integration_ns", "charge_gain_fc_mv")
 DECISION_FIGURES = ("up", "down")
 
-# One figure line of the log
-FIGURE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>\S+)$", re.M)
-
 
 class NoiseError(RuntimeError):
     """A noise deck that did not run, or whose output cannot be read in full."""
@@ -261,25 +258,7 @@ def decisions_deck_text(kit, corner, sizes, common_mode_v, difference_mv, count,
 
 def read_figures(log, names):
     """Each named figure from its one 'name = number' line of a log, or NoiseError."""
-    for line_number, line in enumerate(log.splitlines(), start=1):
-        if engine.ERROR_LINE.search(line):
-            raise NoiseError(f"log line {line_number}: {line.strip()}")
-    found = {}
-    for match in FIGURE.finditer(log):
-        found.setdefault(match["name"], []).append(match["value"])
-    values = {}
-    for name in names:
-        words = found.get(name, [])
-        if len(words) != 1:
-            raise NoiseError(f"{len(words)} lines print {name}, where one was due")
-        try:
-            value = float(words[0])
-        except ValueError:
-            raise NoiseError(f"{name} is not a number: {words[0]!r}") from None
-        if not math.isfinite(value):
-            raise NoiseError(f"{name} is not finite: {words[0]!r}")
-        values[name] = value
-    return values
+    return engine.printed_figures(log, names, NoiseError)
 
 
 def read_counts(log, count):
