@@ -290,10 +290,11 @@ it is built, as the plan now states it.
        fast_hot, 1.64 mV at fast_cold, 2.14 mV at slow_cold and 2.08 mV at tt
        and 0.95 V. With an offset sigma of 1.4 mV on each comparator, 39 of
        40 offset draws pass at fast_cold and 39 of 40 at fast_hot. The
-       clocked comparator, now a double-tail latch (run 25 of ortdroopsizer
-       size), has a sigma of 1.08 mV at tt, 1.38 mV at slow_cold and 1.09 mV
-       at fast_hot over 40 samples on its extracted layout in its signoff
-       report, within the 1.4 mV target. The ctcomp reaches an offset sigma
+       clocked comparator, now a double-tail latch (run 41 of ortdroopsizer
+       size), has a sigma of 0.88 mV at tt, 0.92 mV at slow_cold and 0.87 mV
+       at fast_hot over 120 samples on its extracted layout, within the
+       1.4 mV target (0.73 mV, 0.76 mV and 0.72 mV over the 40 samples of its
+       signoff report). The ctcomp reaches an offset sigma
        of 2.50 mV at fast_hot over 40 samples on its schematic (run 14 of
        its benches). The loop model with that sigma on the ctcomp and 1.4 mV
        on each strong-arm still passes 39 of 40 draws at fast_hot and at

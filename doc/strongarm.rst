@@ -99,9 +99,10 @@ Sizes
 -----
 
 The sizes are kept in ``design/sky130/strongarm.toml``, which the schematic
-template, the Magic layout and the benches all read. They were written by run
-25 of ``ortdroopsizer size --kit sky130 --block strongarm``. Widths are per
-finger, and every device is one finger of that width.
+template, the Magic layout and the benches all read. They are the equation
+start of run 41 of ``ortdroopsizer size --kit sky130 --block strongarm``, taken
+over from the run folder (see How the sizes are found). Widths are per finger,
+and every device is one finger of that width.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +115,7 @@ finger, and every device is one finger of that width.
      - 7.575
    * - tail
      - 1
-     - 3.770
+     - 2.100
    * - reset
      - 1
      - 1.000
@@ -154,7 +155,7 @@ reported against an allowance of 4.5 µA.
 The equations start from the offset. The input pair takes three quarters of
 the schematic sigma, 0.95 mV, which Pelgrom's law turns into 182 µm a side.
 Its fingers come in fours, so that the row can be drawn common-centroid. The
-tail is sized in square law for 40 mV of overdrive at slow_cold, with the
+tail is sized in square law for 30 mV of overdrive at slow_cold, with the
 tail in triode. The second stage takes the rest of the budget, half each to
 the release pair and to the latch PMOS, referred to the input through the
 input pair's gain while its drains fall by 0.4 V to the release threshold. In
@@ -186,14 +187,29 @@ Pelgrom sigma of each pair times its measured share, added in quadrature.
 Run 24 refined the first equations with 8 trials, and no candidate met every
 target. The best sigma estimate at slow_cold was 1.69 mV. The equation start
 had a 4.9 µm tail for 50 mV of overdrive, and its latch PMOS share reached
-0.25 at slow_cold, where it gave most of a sigma of 1.80 mV. A 3.1 µm tail held that share near 0.09, so the equations now size
-the tail for 40 mV. A candidate with 20 input fingers a side and that tail
-read 1.19 mV at slow_cold on the schematic and 1.43 mV over 40 samples on its
-extracted layout, which is why the layout margin exists and the input pair
-has 24 fingers. Run 25 judged the present equation start alone at every
-corner and wrote it, because no design file existed.
+0.25 at slow_cold, where it gave most of a sigma of 1.80 mV. A 3.1 µm tail held
+that share near 0.09, so the equations were changed to size the tail for 40 mV.
+A candidate with 20 input fingers a side and that tail read 1.19 mV at
+slow_cold on the schematic and 1.43 mV over 40 samples on its extracted layout,
+which is why the layout margin exists and the input pair has 24 fingers. Run 25
+judged that equation start alone at every corner and wrote it, with a 3.77 µm
+tail, because no design file existed.
 
-.. list-table:: The chosen sizes in run 25, on the schematic
+That design met the budget row over the sign-off's 40 samples, 1.38 mV at
+slow_cold, but 120 samples of its extracted layout gave 1.52 mV there, and the
+offset model estimated 1.47 mV (run 37). The layout's wiring doubled its latch
+PMOS share at slow_cold, from 0.10 to 0.21. Scratch candidates on the schematic,
+which are not kept, cut that share with a narrower tail and raised it with a
+narrower latch tail. Each step down in either width lowered the current. The
+equations now size the tail for 30 mV, which gives 2.1 µm. Run 41 judged that
+start alone at every corner. The sizing did not write it, because its cost
+counts the current, 27.6 µA at fast_hot against 21.1 µA, and the schematic's
+sigma, which does not see the wiring. The offset budget outweighs the current,
+so the candidate was copied over the design file from the run folder. Optuna
+was not run on these equations, because its cost would trade the margin that
+the wiring needs for current.
+
+.. list-table:: The chosen sizes in run 41, on the schematic
    :header-rows: 1
 
    * - Corner
@@ -203,23 +219,23 @@ corner and wrote it, because no design file existed.
      - Release share
      - Offset sigma estimate (mV)
    * - tt
-     - 2.19
-     - 13.5
-     - 0.065
-     - 0.104
-     - 1.03
+     - 3.29
+     - 18.0
+     - 0.043
+     - 0.101
+     - 1.00
    * - slow_cold
-     - 2.83
-     - 11.1
-     - 0.102
-     - 0.113
-     - 1.11
+     - 4.14
+     - 14.1
+     - 0.059
+     - 0.108
+     - 1.02
    * - fast_hot
-     - 1.99
-     - 21.1
-     - 0.050
-     - 0.111
-     - 1.01
+     - 3.05
+     - 27.6
+     - 0.038
+     - 0.109
+     - 0.99
 
 The offset model
 ----------------
@@ -237,9 +253,9 @@ alike and add nothing, and the output inverters act after the decision.
 
 ``python -m ortdroopsizer.blocks.strongarm_offset --kit sky130`` runs the
 shares and the estimate of the design at every corner into a run folder. With
-``--netlist build/extracted/strongarm.spice`` it shifts the same devices in the
-extracted netlist, which it finds by their nets, so that the shares include
-the wiring.
+``--netlist build/signoff/dldo_sky130/netlists/strongarm.spice``, the netlist
+that the sign-off extracts, it shifts the same devices in the extracted
+netlist, which it finds by their nets, so that the shares include the wiring.
 
 The sizing of the first release counted the input pair and the two latch
 pairs only, with shares from the schematic. Scratch runs of a gate shift on
@@ -250,7 +266,10 @@ capacitors to 0.28 with them. A 1 fF capacitor between the drain and the
 source nets of each NMOS latch device did most of it. That is why the earlier
 estimate was 1.34 times below the measured sigma.
 
-.. list-table:: Estimate against 40 samples, seeds 1 to 40
+The model was first held to the run 25 design, whose 3.77 µm tail gave the
+second stage a larger share.
+
+.. list-table:: Estimate against 40 samples, seeds 1 to 40, run 25 design
    :header-rows: 1
 
    * - Corner
@@ -276,12 +295,49 @@ estimate was 1.34 times below the measured sigma.
 
 The measured figures come from ``signoff sim signoff/dldo_sky130.toml offset
 --corner tt,slow_cold,fast_hot --samples 40``, with ``--schematic`` for the
-schematic. On the extracted netlist the latch PMOS share
-at slow_cold is 0.21, against 0.10 on the schematic, because the wiring of the
+schematic. On the extracted netlist of that design the latch PMOS share at
+slow_cold was 0.21, against 0.10 on the schematic, because the wiring of the
 latch outputs, 7.7 fF between them and 6 fF to 7 fF from each to VSS, slows the
-latch. That is the 21% by which the extracted sigma exceeds the schematic's
-there. At tt and fast_hot the wiring adds 2% and 5%. Each estimate lies within
-15% of its measurement at tt and at slow_cold.
+latch. Each estimate lay within 15% of its measurement at tt and at slow_cold.
+With 120 samples the extracted sigma was 1.09 mV, 1.52 mV and 1.05 mV, which
+led to the present sizes.
+
+.. list-table:: Estimate against measurement, present design
+   :header-rows: 1
+
+   * - Corner
+     - Estimate, schematic (run 43)
+     - 40 samples, schematic
+     - Estimate, extracted (run 46)
+     - 40 samples, extracted
+     - 120 samples, extracted
+   * - tt
+     - 1.00 mV
+     - 1.04 mV
+     - 1.01 mV
+     - 0.73 mV
+     - 0.88 mV
+   * - slow_cold
+     - 1.02 mV
+     - 1.06 mV
+     - 1.05 mV
+     - 0.76 mV
+     - 0.92 mV
+   * - fast_hot
+     - 0.99 mV
+     - 1.03 mV
+     - 1.01 mV
+     - 0.72 mV
+     - 0.87 mV
+
+The latch PMOS share at slow_cold is now 0.059 on the schematic and 0.073 on
+the extracted netlist. On the schematic each estimate lies within 4% of its
+40-sample measurement. On the extracted netlist the first 40 seeds draw low.
+The two netlists name and order their devices differently, so the same seeds
+do not give them the same draws. Seeds 41 to 120 alone, from the pooled variances, give about
+0.95 mV, 0.99 mV and 0.94 mV, 6% below the estimates. A 40-sample sigma is
+uncertain by about ±22% at 95% confidence, so the extracted 40-sample figures
+do not resolve a 15% agreement on their own.
 
 ``tests/test_strongarm_offset_model.py`` holds the model to one sample. It
 measures the shares at tt, finds the trip point of seed 14 on a test design,
@@ -434,11 +490,13 @@ the receiver's bias block is not specified, so the bench spans a range of lines.
 
 Each input pin takes 237 fC at slow_cold, 262 fC at tt and 297 fC at fast_hot
 while CLK is high, and both instances take theirs from the output capacitor.
-VOUT therefore dips by 3.9 mV, 4.4 mV and 5.0 mV at every CLK rise (run 34).
+The charge comes over 8 ns to 12 ns, while the bank returns it with a time
+constant of 25 ns. VOUT therefore dips by 3.4 mV, 4.0 mV and 4.6 mV at every CLK
+rise (run 45).
 The trip shift below is the fine instance's trip point behind each line less
 its trip point with both lines ideal.
 
-.. list-table:: Trip shift of the fine instance in run 34 (mV)
+.. list-table:: Trip shift of the fine instance in run 45 (mV)
    :header-rows: 1
 
    * - Reference line
@@ -448,38 +506,38 @@ its trip point with both lines ideal.
      - fast_hot
    * - ideal
      - 0
-     - 1.56
      - 1.32
-     - 1.84
+     - 1.11
+     - 1.58
    * - buffer_100_ohm
-     - 13.4
-     - −1.79
-     - −1.15
-     - −2.27
+     - 7.2
+     - −0.42
+     - −0.12
+     - −0.64
    * - divider_1k_100p
-     - 2.5
-     - 0.85
-     - 0.71
-     - 1.03
+     - 2.4
+     - 0.67
+     - 0.55
+     - 0.82
    * - divider_10k_1p
-     - 134
+     - 116
      - no decision
-     - −48.9
+     - −42.7
      - no decision
    * - matched_500_ohm_50p
-     - 4.5
-     - 0.20
-     - 0.13
-     - 0.24
+     - 4.0
+     - 0.07
+     - 0.05
+     - 0.11
 
 With an ideal VREF, VOUT's dip reaches one input only, and the trip point moves
-up by 1.3 mV to 1.8 mV. That moves the fine loop's valley up, away from VREFL,
-but the droop comparator sees the dip itself, up to 5 mV toward VREFL at every
-CLK rise. A stiff buffer without decoupling overshoots the other way, and a weak
+up by 1.1 mV to 1.6 mV. That moves the fine loop's valley up, away from VREFL,
+but the droop comparator sees the dip itself, up to 4.6 mV toward VREFL at
+every CLK rise. A stiff buffer without decoupling overshoots the other way, and a weak
 divider without decoupling leaves no decision within ±50 mV. The kick becomes
 common mode when VREF dips as VOUT does. A line of 500 Ω and 50 pF has VOUT's
 time constant and half its capacitance, for the charge of one instance, and it
-leaves 0.13 mV to 0.24 mV. The tile must therefore give the fine instance's VREF
+leaves 0.05 mV to 0.11 mV. The tile must therefore give the fine instance's VREF
 pin a line matched to VOUT's in this way. The coarse instance sees the same dip
 against VREFH, which this bench holds ideal, so VREFH needs the same care. The
 dip on VOUT stays, and it belongs to the tile's offset budget. Both are open
@@ -488,9 +546,11 @@ items of the tile in ``signoff/pending``.
 ``tests/test_strongarm_kickback.py`` runs the bench at tt and holds three
 figures to hand figures. The channel charge W L C_gg (VREF − V_T) of one side
 is 212 fC against 262 fC measured, since the overlap charge of the drains' fall
-is left out. Two pins' charge on 100 pF is a dip of 5.24 mV against 4.43 mV,
-since the bank returns part of it while CLK is high. The mean of VOUT's dip
-while the input pair integrates is 1.50 mV against a trip shift of 1.56 mV.
+is left out. The deck also prints the arrival time, twice the time until half
+of the charge has come. Two pins' charge flowing evenly over those 8.9 ns out
+of 100 pF, which the bank refills through 250 Ω, gives a dip of 4.41 mV against
+3.98 mV. The mean of VOUT's dip while the input pair integrates is 1.23 mV
+against a trip shift of 1.32 mV.
 
 Noise
 -----
@@ -530,35 +590,36 @@ than in weak inversion. The share of each phase was not measured.
      - Charge gain (fC/mV)
      - Weak inversion, by hand
      - Hand
-     - Input pair noisy (run 36)
-     - Every pair noisy (run 35)
+     - Input pair noisy (run 52)
+     - Every pair noisy (run 51)
    * - tt
-     - 175.5
-     - 2.460
-     - 48.9
-     - 96.4
-     - 89 ± 7
-     - 98 ± 9
+     - 170.4
+     - 2.554
+     - 49.7
+     - 91.5
+     - 87 ± 7
+     - 95 ± 9
    * - slow_cold
-     - 167.7
-     - 2.596
-     - 45.6
-     - 89.3
-     - 88 ± 8
-     - 86 ± 7
+     - 163.3
+     - 2.765
+     - 46.2
+     - 82.7
+     - 78 ± 7
+     - 85 ± 8
    * - fast_hot
-     - 185.0
-     - 2.220
-     - 56.9
-     - 109.7
-     - 99 ± 8
+     - 179.5
+     - 2.274
+     - 57.7
+     - 105.5
+     - 81 ± 6
      - 100 ± 8
 
-The second stage adds no noise that 150 decisions a side can resolve. The
-noise sigma of about 0.1 mV adds less than 0.3% to an offset sigma of 1.4 mV
-in quadrature. ``tests/test_strongarm_noise.py`` runs 100 decisions a side at
-tt with the input pair noisy, and holds the sigma within a factor of 0.6 to 1.6
-of the hand figure.
+With every pair noisy the sigma is 9% to 24% higher than with the input pair
+alone. That is within about two standard errors, so 150 decisions a side do not
+resolve the second stage's part. The noise sigma of about 0.1 mV adds less than
+1% to an offset sigma of 0.9 mV in quadrature. ``tests/test_strongarm_noise.py``
+runs 100 decisions a side at tt with the input pair noisy, and holds the sigma
+within a factor of 0.6 to 1.6 of the hand figure.
 
 Results
 -------
@@ -578,19 +639,19 @@ sample tt, and the project's two rows sample the other corners.
    * - offset_sigma
      - sigma at most 5 mV
      - tt
-     - 1.08 mV
+     - 0.73 mV
    * - offset_spread
      - mean ± 3 sigma within ±15 mV
      - tt
-     - −3.09 mV to 3.40 mV
+     - −2.03 mV to 2.33 mV
    * - strongarm_offset_sigma_corners
      - sigma at most 5 mV
      - slow_cold, fast_hot
-     - 1.38 mV and 1.09 mV
+     - 0.76 mV and 0.72 mV
    * - strongarm_offset_sigma_budget
      - sigma at most 1.4 mV
      - tt, slow_cold, fast_hot
-     - 1.08 mV, 1.38 mV and 1.09 mV
+     - 0.73 mV, 0.76 mV and 0.72 mV
    * - drc, lvs, pex
      - clean
      - none
@@ -598,30 +659,33 @@ sample tt, and the project's two rows sample the other corners.
    * - strongarm.area_um2
      - none
      - none
-     - 1289.2 µm²
+     - 1224.8 µm²
    * - strongarm.wiring_fF
      - none
      - none
-     - 163.8 fF
+     - 163.0 fF
 
-The budget row holds at slow_cold by 0.02 mV over these 40 samples. A 40-sample
-sigma is uncertain by about ±22% at 95% confidence, so the row is met but its
-margin is not proven. Without mismatch the extracted cell trips 0.19 mV high at
-tt and 0.34 mV high at slow_cold (run 27), because out_p carries about 1 fF
-more wiring to VSS than out_n.
+The sign-off's 40 samples draw low on this netlist (see The offset model).
+``signoff sim signoff/dldo_sky130.toml offset --corner C --samples 120`` runs
+the same bench over 120 samples at corner C. It gives 0.88 mV, 0.92 mV and
+0.87 mV at tt, slow_cold and fast_hot, and offset_spread at tt reads −2.53 mV
+to 2.75 mV. The budget row then holds with 0.48 mV of margin at
+slow_cold, where the run 25 design read 1.52 mV. Without mismatch the extracted
+cell trips 0.07 mV high at tt and 0.08 mV high at slow_cold (run 46), which the
+wiring's asymmetry between out_p and out_n leaves after the input pair's gain.
 
 The narrow-input fault
 ----------------------
 
 The planted fault ``tests/faults/strongarm_input_narrow.patch`` narrows the INN
 side of the input pair by 20%, from 7.575 µm to 6.060 µm a finger. Under it
-offset_spread reads −11.02 mV to −3.72 mV, inside the ±15 mV row, so the fault
+offset_spread reads −11.02 mV to −4.02 mV, inside the ±15 mV row, so the fault
 is not caught. It is listed in ``signoff/pending``.
 
-The fault moves the mean by −7.5 mV, and the row leaves 11.6 mV of margin to
+The fault moves the mean by −7.7 mV, and the row leaves 13.0 mV of margin to
 the design. In weak inversion a 20% width error moves the trip point by about
-n kT/q ln(1/0.8), 8 mV at tt, whatever the size. A move of 11.6 mV needs an
-I/gm of about 52 mV, which is about 100 mV of overdrive in square law. The
+n kT/q ln(1/0.8), 8 mV at tt, whatever the size. A move of 13.0 mV needs an
+I/gm of about 58 mV, which is about 115 mV of overdrive in square law. The
 input pair's gain over the drains' fall would drop by more than half, and the
 second stage's shares would grow by as much. At 50 mV of overdrive the
 equation start of run 24 already had a sigma estimate of 1.80 mV at slow_cold.
@@ -630,70 +694,72 @@ The offset budget wins, and the design is not weakened to catch the fault.
 Skewed process corners
 ----------------------
 
-Copies of the offset deck without mismatch and of the sizing's decision deck
-were run on the extracted netlist with the kit's sf and fs parameter sets and
-the wiring corner named below. These runs are not kept.
+The sizing's deck, with its trip point search and its decision transient, was
+run on the extracted netlist of the sign-off with the kit's sf and fs
+parameter sets. This scratch run is not kept.
 
 .. list-table::
    :header-rows: 1
 
-   * - Process, temperature, VDD, wiring
+   * - Process, temperature, VDD
      - Trip point without mismatch (mV)
      - Delay up / down (ns)
      - Mean current at 10 MHz (µA)
-   * - sf, 0 °C, 0.95 V, high
-     - 0.24
-     - 4.02 / 3.72
-     - 12.8
-   * - sf, 27 °C, 1.00 V, high
-     - 0.20
-     - 3.40 / 3.22
-     - 14.1
-   * - sf, 85 °C, 1.05 V, low
-     - 0.18
-     - 3.12 / 3.02
-     - 16.2
-   * - sf, 85 °C, 0.95 V, high
-     - 0.19
-     - 3.86 / 3.72
-     - 15.1
-   * - fs, 0 °C, 0.95 V, high
-     - 0.21
-     - 3.94 / 3.80
-     - 14.7
-   * - fs, 27 °C, 1.00 V, high
-     - 0.20
-     - 3.56 / 3.46
-     - 17.2
-   * - fs, 85 °C, 1.05 V, low
-     - 0.20
-     - 3.48 / 3.40
-     - 26.5
-   * - fs, 0 °C, 1.05 V, low
-     - 0.19
-     - 3.04 / 2.94
-     - 16.0
+   * - sf, 0 °C, 0.95 V
+     - 0.08
+     - 4.70 / 4.60
+     - 15.0
+   * - sf, 27 °C, 1.00 V
+     - 0.07
+     - 4.25 / 4.19
+     - 17.0
+   * - sf, 85 °C, 1.05 V
+     - 0.07
+     - 4.23 / 4.19
+     - 20.8
+   * - sf, 85 °C, 0.95 V
+     - 0.08
+     - 5.18 / 5.12
+     - 19.0
+   * - fs, 0 °C, 0.95 V
+     - 0.06
+     - 5.32 / 5.28
+     - 21.0
+   * - fs, 27 °C, 1.00 V
+     - 0.07
+     - 4.93 / 4.89
+     - 24.5
+   * - fs, 85 °C, 1.05 V
+     - 0.07
+     - 4.98 / 4.94
+     - 35.5
+   * - fs, 0 °C, 1.05 V
+     - 0.06
+     - 4.15 / 4.12
+     - 23.0
 
 The cell decides at every skewed corner, and the losing output stays below
 11 mV. No stage ratios a PMOS against an NMOS in a static way, so the skewed
-sets move the trip point by less than 0.1 mV from tt. The offset sigma was not
+sets move the trip point by less than 0.02 mV from tt. The offset sigma was not
 sampled at these corners.
 
 Limits of this release
 ----------------------
 
-The mean supply current is 21.1 µA at fast_hot on the schematic (run 25) and
-26.5 µA at fs, 85 °C and 1.05 V on the extracted layout, against 0.5 µA for each
+The mean supply current is 27.6 µA at fast_hot on the schematic (run 41) and
+35.5 µA at fs, 85 °C and 1.05 V on the extracted layout, against 0.5 µA for each
 comparator in the quiescent budget of the regulator and the sizing's allowance
 of 4.5 µA. Most of it is the charge of the input pair's gates and drains, which
-the offset budget makes 4.5 times wider than the first release's, and the
-leakage of the latch tail while it is off. Two instances take more than 40 µA
-of the 50 µA quiescent row at fast_hot, so the tile's quiescent budget has to be
-redone with this figure before the tile is assembled.
+the offset budget makes 4.5 times wider than the first release's, the current
+that the latch and the release devices share while the drains fall, and the
+leakage of the latch tail while it is off. The narrower tail of run 41 slows
+the fall and adds 6.5 µA at fast_hot to the run 25 design. Two instances take
+more than the 50 µA quiescent row at fast_hot, so the tile's quiescent budget
+has to be redone with this figure before the tile is assembled.
 
-The offset is sampled at VREF only. The coarse instance compares against VREFH,
-20 mV higher. A copy of the offset deck without mismatch at a common mode of
-0.920 V gave trip points of 0.19 mV, 0.35 mV and 0.15 mV at tt, slow_cold and
-fast_hot on the extracted netlist, within 0.02 mV of those at VREF. Its sigma
-was not sampled. The 40-sample sigma at slow_cold meets the budget row by less
-than its own uncertainty.
+The sign-off samples the offset at VREF only. The coarse instance compares
+against VREFH, 20 mV higher. The offset model on the extracted netlist at a
+common mode of 0.920 V (run 50) gives the same trip points as at VREF, 0.07 mV,
+0.08 mV and 0.07 mV, and sigma estimates of 1.01 mV, 1.05 mV and 1.01 mV at tt,
+slow_cold and fast_hot, within 0.01 mV of those at VREF. No mismatch samples
+were run at VREFH.

@@ -29,9 +29,11 @@ INPUT_SHARE = 0.75
 SLOPE_FACTOR = 1.4
 
 # Overdrive of the input pair at the start of a decision, in square law
-# A 4.9 um tail for 50 mV let the latch PMOS share reach 0.25 at slow_cold in sizing run 24, and a
-# 3.0 um tail held it near 0.09, because the lower overdrive gives the input pair more gain.
-INPUT_OVERDRIVE_V = 0.04
+# A lower overdrive gives the input pair more gain, which divides the latch PMOS share. A 4.9 um tail
+# for 50 mV let that share reach 0.25 at slow_cold in sizing run 24. The 3.77 um tail for 40 mV held
+# it at 0.10 on the schematic, but the layout's wiring doubled it to 0.21 (offset model run 37), and
+# 120 samples of that extracted cell gave a sigma of 1.52 mV at slow_cold.
+INPUT_OVERDRIVE_V = 0.03
 
 # Largest finger, so that each row of the cell stays short
 MAX_FINGER_UM = 8.0

@@ -1,6 +1,7 @@
 """Clocked comparator kickback."""
 
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -35,7 +36,7 @@ EDGE_NS = 10.0
 HIGH_NS = 50.0
 
 # Figures of each reference case
-CASE_FIGURES = ("charge_inp_fc", "charge_inn_fc", "vout_dip_mv", "vref_dip_mv", "mean_dip_mv", "trip_mv")
+CASE_FIGURES = ("charge_inp_fc", "charge_inn_fc", "arrival_ns", "vout_dip_mv", "vref_dip_mv", "mean_dip_mv", "trip_mv")
 
 
 class KickbackError(RuntimeError):
@@ -144,12 +145,15 @@ def decision_lines(label):
 
     The mean of the difference of the two dips over the input pair's integration, up to the time the
     drain on the INP side falls to half of VDD, is the trip shift that the dips alone would make.
+    The arrival time is twice the time from the CLK edge until half of INP's charge has come, the
+    length of an even flow of the same charge.
     """
     stop = f"{EDGE_NS + HIGH_NS - 0.2:g}n"
     before = f"{EDGE_NS - 0.1:g}n"
     figures = {
         "charge_inp_fc": "charge_p * 1e15",
         "charge_inn_fc": "charge_n * 1e15",
+        "arrival_ns": f"2 * (half_time - {EDGE_NS:g}e-9) * 1e9",
         "vout_dip_mv": "(vout_before - vout_low) * 1000",
         "vref_dip_mv": "(vref_before - vref_low) * 1000",
         "mean_dip_mv": "mean_dip * 1000",
@@ -165,6 +169,11 @@ def decision_lines(label):
         f"meas tran vout_low min v(vout_pin) from={EDGE_NS:g}n to={stop}",
         f"meas tran vref_before find v(vref_pin) at={before}",
         f"meas tran vref_low min v(vref_pin) from={EDGE_NS:g}n to={stop}",
+        "",
+        "* Time the charge's arrival",
+        "let charge_so_far = integ(i(vsensep))",
+        "let half_charge = charge_p / 2",
+        f"meas tran half_time when charge_so_far=$&half_charge from={EDGE_NS:g}n",
         "",
         "* Average the dips' difference while the pair integrates",
         "meas tran integration_end when v(xdut.drain_p)=0.5*v(vdd) fall=1",
@@ -222,9 +231,17 @@ def hand_charge_fc(table, sizes, corner_name, common_mode_v):
     return area * device.cgg_on_ff_per_um2 * (common_mode_v - device.corner(corner_name).vt_v)
 
 
-def hand_dip_mv(charges_fc, output_pf):
-    """Dip of VOUT if the charges that the comparators take all came at once from the output capacitor."""
-    return sum(charges_fc) / output_pf
+def hand_dip_mv(charges_fc, output_pf, bank_ohm, arrival_ns):
+    """Dip of VOUT, by hand, when the comparators' charges flow evenly out of the output capacitor over the arrival time.
+
+    The bank returns charge with the time constant of its resistance and the capacitor, so the dip
+    at the end of the flow is Q / C times tau / T (1 - exp(-T / tau)).
+    """
+    if not output_pf > 0 or not bank_ohm > 0 or not arrival_ns > 0:
+        raise KickbackError(f"the capacitor {output_pf!r} pF, the bank {bank_ohm!r} ohm and the arrival time "
+                            f"{arrival_ns!r} ns must be positive")
+    tau_ns = bank_ohm * output_pf * 1e-3
+    return sum(charges_fc) / output_pf * tau_ns / arrival_ns * (1 - math.exp(-arrival_ns / tau_ns))
 
 
 def simulate(kit, corner, sizes, lines, common_mode_v, folder):
@@ -264,26 +281,34 @@ def main(argv=None):
 
     # Tabulate each corner and case
     results, table_lines = {}, []
-    table_lines += ["| Corner | Reference line | Charge INP (fC) | Charge INN (fC) | VOUT dip (mV) | "
-                    "VREF dip (mV) | Mean dip difference (mV) | Trip shift (mV) |", "|---" * 8 + "|"]
+    table_lines += ["| Corner | Reference line | Charge INP (fC) | Charge INN (fC) | Arrival (ns) | VOUT dip (mV) | "
+                    "VREF dip (mV) | Mean dip difference (mV) | Trip shift (mV) |", "|---" * 9 + "|"]
     for corner in spec.corners:
         ideal, cases = found[corner.name]
         charge = hand_charge_fc(table, sizes, corner.name, lines.vref_v)
-        results[corner.name] = {"trip_ideal_mv": ideal, "hand_charge_fc": charge, "cases": cases}
+        ideal_case = cases["ideal"]
+        dip = hand_dip_mv([ideal_case["charge_inp_fc"]] * 2, lines.output_pf, lines.bank_ohm, ideal_case["arrival_ns"])
+        results[corner.name] = {"trip_ideal_mv": ideal, "hand_charge_fc": charge, "hand_dip_mv": dip, "cases": cases}
         for label, figures in cases.items():
             shift = "no decision" if figures["shift_mv"] is None else f"{figures['shift_mv']:.3f}"
             table_lines.append(
                 f"| {corner.name} | {label} | {figures['charge_inp_fc']:.1f} | {figures['charge_inn_fc']:.1f} | "
-                f"{figures['vout_dip_mv']:.3f} | {figures['vref_dip_mv']:.3f} | {figures['mean_dip_mv']:.3f} | {shift} |")
-    hand_lines = ["| Corner | Hand charge (fC) | Hand VOUT dip (mV) |", "|---|---|---|"]
+                f"{figures['arrival_ns']:.2f} | {figures['vout_dip_mv']:.3f} | {figures['vref_dip_mv']:.3f} | "
+                f"{figures['mean_dip_mv']:.3f} | {shift} |")
+
+    # Set the hand figures beside the ideal line's
+    hand_lines = ["| Corner | Hand charge (fC) | Charge INP (fC) | Hand VOUT dip (mV) | VOUT dip (mV) |",
+                  "|---|---|---|---|---|"]
     for corner in spec.corners:
-        charge = results[corner.name]["hand_charge_fc"]
-        hand_lines.append(f"| {corner.name} | {charge:.1f} | {hand_dip_mv([charge, charge], lines.output_pf):.3f} |")
+        values, ideal_case = results[corner.name], results[corner.name]["cases"]["ideal"]
+        hand_lines.append(f"| {corner.name} | {values['hand_charge_fc']:.1f} | {ideal_case['charge_inp_fc']:.1f} | "
+                          f"{values['hand_dip_mv']:.3f} | {ideal_case['vout_dip_mv']:.3f} |")
     runs.finish(run, {"design": str(design), "lines": lines.__dict__, "references": REFERENCES, "corners": results},
                 [f"Kickback of {design}: both comparators on the VOUT line ({lines.bank_ohm:.0f} ohm of bank, "
                  f"{lines.output_pf:g} pF, {lines.strap_ohm:g} ohm of strap), the fine one against VREF behind "
                  "each reference line and the coarse one against an ideal VREFH. Charges and dips are taken while "
-                 "CLK is high, and each trip shift is from the trip point with both lines ideal.", "",
+                 "CLK is high, and each trip shift is from the trip point with both lines ideal. The hand dip "
+                 "takes both comparators' charge from the ideal line's case, flowing evenly over its arrival time.", "",
                  *table_lines, "", *hand_lines])
     for line in table_lines + [""] + hand_lines:
         print(line)

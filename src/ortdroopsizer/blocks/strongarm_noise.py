@@ -33,15 +33,18 @@ CHANNELS = {
 INSTANCE = re.compile(r"^X(?P<part>input|release|latch_p|latch_n)_(?P<side>[pn])_\d+(_\d+)?$")
 
 # Sample time of the noise sources
-# The input pair integrates for about 2 ns, and 50 ps samples keep the sources white to well past 1/2 ns.
+# The input pair integrates for 2.2 ns to 3.5 ns (noise run 51), and 50 ps samples keep the sources
+# white to well past the inverse of that.
 SAMPLE_S = 50e-12
 
 # CLK edge, the time the outputs are read and the end of one decision
 # The edge and the end sit half a sample off the sources' grid. An edge or an end on a trnoise
-# breakpoint stopped ngspice 45 with a time step too small.
+# breakpoint stopped ngspice 45 with a time step too small. A decision one hand sigma from the trip
+# point was still open 8.5 ns after the edge once in 300 at slow_cold (noise run 47), so the
+# outputs are read 18.5 ns after it.
 EDGE_NS = 1.025
-READ_NS = 9.5
-END_NS = 10.025
+READ_NS = 19.5
+END_NS = 20.025
 
 # Decisions on each side of the trip point
 DECISIONS = 150
