@@ -6,6 +6,8 @@ from pathlib import Path
 
 from .. import spec as specification
 from ..kits import KITS, KitError, get_kit
+from ..netlist import design_path
+from . import strongarm
 
 COMMAND = "python -m ortdroopsizer.blocks.strongarm_benches --kit {kit}"
 
@@ -175,6 +177,28 @@ def plain_deck(title, generator, kit, corner, netlist, body, control, seed=1, mi
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def design_parser(prog, description):
+    """Arguments that every command on the comparator's design takes: kit, conditions, root, design and workers."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
+    parser.add_argument("--spec", default="spec/wur_supply.toml")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--design", help="design file (default: design/KIT/strongarm.toml)")
+    parser.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
+    return parser
+
+
+def design_inputs(arguments):
+    """Kit, conditions, design file and sizes named by those arguments.
+
+    A wrong kit, a missing or garbled conditions or design file raise KitError, SpecError or DesignError.
+    """
+    kit = get_kit(arguments.kit)
+    spec = specification.load(Path(arguments.root, arguments.spec), kit.name, arguments.root)
+    design = arguments.design or design_path(arguments.root, kit.name, "strongarm")
+    return kit, spec, design, strongarm.read_design(design)
 
 
 def offset_deck_text(kit, conditions):

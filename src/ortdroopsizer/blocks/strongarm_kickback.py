@@ -1,6 +1,5 @@
 """Clocked comparator kickback."""
 
-import argparse
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,8 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import devices, engine, runs, spec as specification
-from ..kits import KITS, KitError, get_kit
-from ..netlist import DesignError, design_path, render
+from ..kits import KitError
+from ..netlist import DesignError, render
 from ..spec import read_toml
 from . import strongarm, strongarm_benches
 
@@ -252,19 +251,11 @@ def simulate(kit, corner, sizes, lines, common_mode_v, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ortdroopsizer.blocks.strongarm_kickback", description=__doc__)
-    parser.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
-    parser.add_argument("--spec", default="spec/wur_supply.toml")
-    parser.add_argument("--root", default=".")
-    parser.add_argument("--design", help="design file (default: design/KIT/strongarm.toml)")
-    parser.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
+    parser = strongarm_benches.design_parser("python -m ortdroopsizer.blocks.strongarm_kickback", __doc__)
     arguments = parser.parse_args(argv)
     try:
-        kit = get_kit(arguments.kit)
-        spec = specification.load(Path(arguments.root, arguments.spec), kit.name, arguments.root)
+        kit, spec, design, sizes = strongarm_benches.design_inputs(arguments)
         table = devices.read(kit.name, arguments.root)
-        design = arguments.design or design_path(arguments.root, kit.name, "strongarm")
-        sizes = strongarm.read_design(design)
         lines = lines_of(spec.conditions, Path(arguments.root, "design", kit.name, "targets.toml"))
         command = COMMAND.format(kit=kit.name) + (f" --design {design}" if arguments.design else "")
         run = runs.new_run(arguments.root, command)

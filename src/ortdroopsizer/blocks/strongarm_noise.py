@@ -1,6 +1,5 @@
 """Clocked comparator noise."""
 
-import argparse
 import math
 import re
 import sys
@@ -10,8 +9,8 @@ from pathlib import Path
 from scipy.stats import norm
 
 from .. import engine, runs, spec as specification
-from ..kits import KITS, KitError, get_kit
-from ..netlist import DesignError, design_path, render
+from ..kits import KitError
+from ..netlist import DesignError, render
 from . import strongarm, strongarm_benches, strongarm_sizing
 
 COMMAND = "python -m ortdroopsizer.blocks.strongarm_noise --kit {kit}"
@@ -350,21 +349,13 @@ def corner_noise(kit, corner, sizes, common_mode_v, count, folder, noisy=NOISY_P
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ortdroopsizer.blocks.strongarm_noise", description=__doc__)
-    parser.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
-    parser.add_argument("--spec", default="spec/wur_supply.toml")
-    parser.add_argument("--root", default=".")
-    parser.add_argument("--design", help="design file (default: design/KIT/strongarm.toml)")
+    parser = strongarm_benches.design_parser("python -m ortdroopsizer.blocks.strongarm_noise", __doc__)
     parser.add_argument("--decisions", type=int, default=DECISIONS, help="decisions on each side of the trip point")
     parser.add_argument("--noisy", default=",".join(NOISY_PAIRS),
                         help=f"pairs that carry channel noise, separated by commas (default: {','.join(NOISY_PAIRS)})")
-    parser.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
     arguments = parser.parse_args(argv)
     try:
-        kit = get_kit(arguments.kit)
-        spec = specification.load(Path(arguments.root, arguments.spec), kit.name, arguments.root)
-        design = arguments.design or design_path(arguments.root, kit.name, "strongarm")
-        sizes = strongarm.read_design(design)
+        kit, spec, design, sizes = strongarm_benches.design_inputs(arguments)
         common_mode = spec.conditions["reference"]["vref"]
         noisy = tuple(part for part in arguments.noisy.split(",") if part)
         if not noisy:

@@ -1,14 +1,13 @@
 """Clocked comparator offset model."""
 
-import argparse
 import math
 import re
 import sys
 from pathlib import Path
 
 from .. import devices, engine, runs, spec as specification
-from ..kits import KITS, KitError, get_kit, pdk_root
-from ..netlist import DesignError, design_path, render
+from ..kits import KitError, pdk_root
+from ..netlist import DesignError, render
 from . import strongarm, strongarm_benches, strongarm_sizing
 
 COMMAND = "python -m ortdroopsizer.blocks.strongarm_offset --kit {kit}"
@@ -284,21 +283,13 @@ def estimate(kit, table, sizes, corners, run, common_mode_v, workers=2, netlist=
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ortdroopsizer.blocks.strongarm_offset", description=__doc__)
-    parser.add_argument("--kit", required=True, help=f"one of {', '.join(KITS)}")
-    parser.add_argument("--spec", default="spec/wur_supply.toml")
-    parser.add_argument("--root", default=".")
-    parser.add_argument("--design", help="design file (default: design/KIT/strongarm.toml)")
+    parser = strongarm_benches.design_parser("python -m ortdroopsizer.blocks.strongarm_offset", __doc__)
     parser.add_argument("--common-mode", type=float, help="input common mode in V (default: VREF)")
     parser.add_argument("--netlist", help="drawn or extracted netlist of the design (default: its template)")
-    parser.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
     arguments = parser.parse_args(argv)
     try:
-        kit = get_kit(arguments.kit)
-        spec = specification.load(Path(arguments.root, arguments.spec), kit.name, arguments.root)
+        kit, spec, design, sizes = strongarm_benches.design_inputs(arguments)
         table = devices.read(kit.name, arguments.root)
-        design = arguments.design or design_path(arguments.root, kit.name, "strongarm")
-        sizes = strongarm.read_design(design)
         common_mode = arguments.common_mode or spec.conditions["reference"]["vref"]
         netlist = None
         if arguments.netlist:
