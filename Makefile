@@ -4,8 +4,8 @@ KIT ?= sky130
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := strongarm ctcomp
-SCHEMATICS := strongarm ctcomp
+CELLS := strongarm ctcomp tspc_latch tri_selector
+SCHEMATICS := strongarm ctcomp tspc_latch tri_selector
 
 # Python environment of the project
 VENV := .venv
@@ -25,7 +25,8 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
 # Render schematic netlists from the design files
-build/netlist/%.spice: design/$(KIT)/%.toml src/ortdroopsizer/templates/%.sp.j2 | $(INSTALLED)
+build/netlist/%.spice: design/$(KIT)/%.toml src/ortdroopsizer/templates/%.sp.j2 \
+		src/ortdroopsizer/templates/devices.j2 | $(INSTALLED)
 	$(PYTHON) -m ortdroopsizer netlist --kit $(KIT) --block $* -o $@
 
 # Turn design files into Tcl for Magic
@@ -34,7 +35,8 @@ build/layout/%_sizes.tcl: design/$(KIT)/%.toml layout/toml_to_tcl.py | $(INSTALL
 	$(PYTHON) layout/toml_to_tcl.py $< -o $@
 
 # Draw cell layouts in Magic
-build/gds/%.gds: layout/$(KIT)/%.tcl build/layout/%_sizes.tcl $(wildcard layout/$(KIT)/lib/*.tcl)
+build/gds/%.gds: layout/$(KIT)/%.tcl build/layout/%_sizes.tcl $(wildcard layout/$(KIT)/lib/*.tcl) \
+		layout/$(KIT)/chain_pitch.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	cd build/layout && SIZES=$(CURDIR)/build/layout/$*_sizes.tcl GDS=$(CURDIR)/$@ \

@@ -81,7 +81,12 @@ when only a stretch row or the CI time suffers.
        whenever EN_T or EN_TRI is low. The hand-off delay enters the
        undershoot equation and load_step prints it. Case 1 of the second
        review changes how the latches are loaded.
-     - Not built yet: load_step at slow_cold on the schematic with the
+     - Partly. The flag of EN_TRI is a pair of lvt NAND gates in each
+       tri_selector, and the selector's latch side pulls its gate down
+       without waiting for it. The signoff bench tspc_chain prints the
+       hand-off from EN_T to the first new gate at every corner, 0.550 ns
+       at slow_cold on the extracted layout against 0.5 ns (signoff run;
+       doc/tspc_latch.rst). Not built yet: load_step at slow_cold with the
        control at transistor level, then the undershoot row.
    * - 2
      - At the fast corner one fine unit is so strong that adjacent codes at
@@ -203,8 +208,13 @@ when only a stretch row or the CI time suffers.
      - Each storage node has a weak keeper, sized together with t_bit at the
        slow corner. Off current at the fast corner is part of the device
        table.
-     - Not built yet: the tspc_hold bench at fast_hot on the schematic, then
-       the tspc_hold row.
+     - Closed for the latch. The keeper is on while the flag is clear, and
+       the tspc_hold row holds at every corner on the extracted layout: both
+       held levels stay in their band for the whole 984.8 ns window, at most
+       23.9 mV from their rail (signoff run). Without its keeper the low
+       level rises through the middle half of its band in about 1.2 ns at
+       fast_hot (run 14 of the chain benches), within 20% of the hand
+       figure from its capacitance and the leakage of the off chain device.
    * - 9
      - CI did not finish within its hour. The plan simulated the whole tile
        for about 98 µs per run, and the spec and fault steps alone took most
@@ -250,10 +260,14 @@ it is built, as the plan now states it.
        smaller step.
      - Partly. In run 7 of ortdroopsizer loop the latches track their DFF
        bits while EN_TRI is set, so every droop starts from the code that
-       drives the switches. The model has no case of its own for a return to
-       zero. Not built yet: the TSPC latch itself, and with it the pending
-       tspc_hold row and the pending load_step and writeback rows of the
-       tile.
+       drives the switches. The TSPC latch copies its DFF bit while the flag
+       is set, and the signoff row tspc_return_to_zero holds at every
+       corner on the extracted layout: the gates follow the DFF code up to 6
+       and down to 2, and the next droop starts at gate 2. The row
+       tspc_keep holds the code frozen at a recovery until a t3 edge 30 ns
+       after the write-back (signoff run). A latch stand-in that never
+       clears gives rtz_ok = 0 in tests/test_chain_benches.py. Not built
+       yet: the pending load_step and writeback rows of the tile.
    * - 2
      - The one-shot keeps EN_T from reopening the latches for up to a CLK
        period after each recovery. A second step in that window, such as

@@ -16,6 +16,15 @@ PARTS = {
         "tail_1", "input_p", "input_n", "load_1", "tail_2", "input_2", "load_2", "tail_3", "input_3",
         "mirror", "sink", "source", "inverter_n_1", "inverter_p_1", "inverter_n_2", "inverter_p_2",
     ),
+    "tspc_latch": (
+        "input_n", "input_p", "chain_data", "chain_enable", "clear", "bit_n", "bit_p", "track_enable_p",
+        "track_data_p", "track_n", "keeper_inverter_n", "keeper_inverter_p", "keeper_enable_p", "keeper_p",
+        "keeper_n", "keeper_enable_n",
+    ),
+    "tri_selector": (
+        "flag_p", "flag_n", "set_p", "set_n", "driver_n", "driver_p", "dff_enable_p", "dff_data_p", "dff_n",
+        "latch_p", "latch_n",
+    ),
 }
 
 # Keep widths on Magic's 5 nm grid

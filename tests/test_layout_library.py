@@ -147,6 +147,55 @@ SIZES = [
     *fails("read_sizes", "no_file", "set ::env(SIZES) [file join $::work_folder absent.tcl]\nread_sizes {alpha}",
            "absent.tcl is missing"),
     *missing("read_sizes", "read_sizes"),
+    *ok("read_sizes", "raised_limit", f'sizes_file "{sizes_text(width=9450)}"\nread_sizes {{alpha beta}} 20000\n'
+        "list $::width_nm(alpha) $::fingers(alpha)", "9450 1"),
+    *fails("read_sizes", "over_raised_limit", f'sizes_file "{sizes_text(width=20005)}"\nread_sizes {{alpha}} 20000',
+           "w_finger of 20005 nm is outside 420 to 20000 nm"),
+    *[Case("read_sizes", f"widest_{case.label}", case.script, error=case.error)
+      for case in garbled("read_sizes", f'sizes_file "{sizes_text()}"\nread_sizes {{alpha}} SIZE')],
+
+    # Fold 9.455 um into three fingers
+    # 9455 nm is 1891 grid steps, which split 630, 630 and 631.
+    *ok("fold_part", "uneven", """
+        set ::width_nm(wide) 9455
+        set ::fingers(wide) 2
+        set pieces [fold_part wide 4000]
+        list $pieces $::width_nm(wide_folded) $::fingers(wide_folded) $::width_nm(wide_folded_wide) \\
+            $::fingers(wide_folded_wide) $::width_nm(wide)
+        """, "{wide_folded wide_folded_wide} 3150 4 3155 2 9455"),
+    *ok("fold_part", "even", """
+        set ::width_nm(wide) 8000
+        set ::fingers(wide) 1
+        list [fold_part wide 4000] $::width_nm(wide_folded) $::fingers(wide_folded) \\
+            [info exists ::width_nm(wide_folded_wide)]
+        """, "wide_folded 4000 2 0"),
+    *ok("fold_part", "no_fold", "list [fold_part single 1000] [info exists ::width_nm(single_folded)]", "single 0"),
+    *fails("fold_part", "series", "fold_part stacked 500",
+           "part stacked: a finger of 2 devices in series cannot fold; give it more fingers instead"),
+    *fails("fold_part", "no_size", "fold_part absent 4000", "part absent has no size"),
+    *fails("fold_part", "under_narrowest", "fold_part single 415",
+           "widest finger of 415 nm is under the narrowest width of 420 nm"),
+    *fails("fold_part", "narrow_folds", "set ::width_nm(single) 865\nfold_part single 430",
+           "part single: 865 nm folds into fingers of 285 nm, under 420 nm"),
+    *missing("fold_part", "fold_part single"),
+    *garbled("fold_part", "fold_part single SIZE"),
+
+    # Fold beside a chain in series
+    # The 5 um chain cannot fold, so the 9.455 um part folds into two fingers of at most 5 um, not three.
+    *ok("fold_devices", "beside_series", """
+        set ::width_nm(stacked) 5000
+        set ::width_nm(wide) 9455
+        set ::fingers(wide) 1
+        set devices [fold_devices {{stacked g s d} {wide h d e} {single k e f}} 4000]
+        list $devices $::width_nm(wide_folded) $::width_nm(wide_folded_wide)
+        """, "{{stacked g s d} {wide_folded h d e} {wide_folded_wide h d e} {single k e f}} 4725 4730"),
+    *ok("fold_devices", "no_fold", "fold_devices {{single g s d} {double g d s}} 4000",
+        "{single g s d} {double g d s}"),
+    *fails("fold_devices", "not_a_device", "fold_devices {{single g s}} 4000",
+           "device 'single g s' is not {part gate source drain}"),
+    *fails("fold_devices", "no_size", "fold_devices {{absent g s d}} 4000", "part absent has no size"),
+    *missing("fold_devices", "fold_devices {{single g s d}}"),
+    *garbled("fold_devices", "fold_devices {{single g s d}} SIZE"),
 ]
 
 # Check device rows
@@ -753,6 +802,32 @@ ASSEMBLY = [
         assemble_cell $::cell {low high} $rows [dict remove $plans low,up] {}
         """, 'key "low,up" not known in dictionary'),
     *missing("assemble_cell", "assemble_cell $::cell {low high} {} {}"),
+
+    # Pad a cell by 1.15 um
+    # The PMOS row, its tap and its well rise by the padding, and the NMOS row stays on the ring.
+    *ok("assemble_cell", "padded", """
+        lassign [two_rows] rows plans
+        size_ring 1000 [dict values $rows]
+        set cell [assemble_cell $::cell {low high} $rows $plans {} 7000]
+        list [dict get $cell height] [dict get $cell least] [dict get $cell rails] [dict get $cell centre] \\
+            [measure psubdiff] [measure nwell]
+        """, "7000 5850 {ring 205 tap 5785} {low 1700 high 4710} {-1710 0 1710 7000} {-790 3910 790 6290}"),
+    *ok("assemble_cell", "least_height", """
+        lassign [two_rows] rows plans
+        size_ring 1000 [dict values $rows]
+        set cell [assemble_cell $::cell {low high} $rows $plans {} 5850]
+        list [dict get $cell height] [dict get $cell centre]
+        """, "5850 {low 1700 high 3560}"),
+    *fails("assemble_cell", "too_low", """
+        lassign [two_rows] rows plans
+        size_ring 1000 [dict values $rows]
+        assemble_cell $::cell {low high} $rows $plans {} 5845
+        """, "needs 5.85 um, more than its height of 5.84 um"),
+    *garbled("assemble_cell", """
+        lassign [two_rows] rows plans
+        size_ring 1000 [dict values $rows]
+        assemble_cell $::cell {low high} $rows $plans {} SIZE
+        """),
 
     *ok("lane_port", "first_segment", """
         lane_port A {lanes {{{B -900 -600} {A -500 500}} {{A 700 900}}} twists {}} {1000 1400}

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ortdroopsizer.blocks import strongarm
+from ortdroopsizer.blocks import chain, strongarm
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "layout"
@@ -43,6 +43,12 @@ def design_devices():
 def test_layout_reads_the_parts_of_the_netlist():
     print("toml_to_tcl: strongarm parts against the template's")
     assert toml_to_tcl.PARTS["strongarm"] == strongarm.PARTS
+
+
+def test_chain_layouts_read_the_parts_of_their_netlists():
+    print("toml_to_tcl: tspc_latch and tri_selector parts against the chain's")
+    assert toml_to_tcl.PARTS["tspc_latch"] == chain.LATCH_PARTS
+    assert toml_to_tcl.PARTS["tri_selector"] == chain.SELECTOR_PARTS
 
 
 def test_test_design_converts(tmp_path):

@@ -10,7 +10,7 @@ from .netlist import BLOCKS, DesignError, design_path, render
 from .spec import SpecError
 
 # Blocks that the size command sizes, each by the BLOCK of ortdroopsizer.blocks.NAME_sizing
-SIZERS = ("strongarm", "ctcomp")
+SIZERS = ("strongarm", "ctcomp", "tspc_latch", "tri_selector")
 
 
 def command_netlist(arguments):

@@ -21,6 +21,7 @@ class Kit:
     spiceinit: tuple = field(default_factory=tuple)
     pdk_folder: str = ""
     size_unit: str = ""
+    diffusion_um: tuple = ()
 
     def model_lines(self, process, mismatch=False):
         """Model lines of one process corner, with PDK_ROOT expanded."""
@@ -34,8 +35,13 @@ class Kit:
         root = pdk_root()
         return [line.replace("$PDK_ROOT", root) for line in self.spiceinit]
 
-    def instance(self, name, drain, gate, source, bulk, polarity, width_um):
-        """One transistor line in the kit's own form."""
+    def instance(self, name, drain, gate, source, bulk, polarity, width_um, diffusion=None):
+        """One transistor line in the kit's own form.
+
+        diffusion, a (drain, source) pair of "contact" or "link", adds the junction areas and perimeters
+        that a drawn device of the kit has on those sides, where the kit gives diffusion_um. A schematic
+        without them has no drain junctions, and runs faster than its layout.
+        """
         model = self.nmos if polarity == "n" else self.pmos
         unit = self.size_unit
         length = f"{self.length_um:.4g}{unit}"
@@ -45,7 +51,19 @@ class Kit:
             width = f"{{{width_um}}}" if not unit else f"{{{width_um}*1e-6}}"
         else:
             width = f"{width_um:.4g}{unit}"
-        return f"X{name} {drain} {gate} {source} {bulk} {model} w={width} l={length}"
+        line = f"X{name} {drain} {gate} {source} {bulk} {model} w={width} l={length}"
+        if diffusion is None or not self.diffusion_um:
+            return line
+        lengths = dict(zip(("contact", "link"), self.diffusion_um))
+        for prefix, kind in zip(("d", "s"), diffusion):
+            if kind not in lengths:
+                raise KitError(f"diffusion side {kind!r} is neither contact nor link")
+            side = lengths[kind]
+            if isinstance(width_um, str):
+                line += f" a{prefix}={{{width_um}*{side:g}}} p{prefix}={{{width_um}+{2 * side:g}}}"
+            else:
+                line += f" a{prefix}={width_um * side:.4g} p{prefix}={width_um + 2 * side:.4g}"
+        return line
 
 
 def pdk_root():
@@ -64,6 +82,9 @@ SKY130 = Kit(
     mismatch={p: [f".lib {SKY130_LIB} {p}_mm"] for p in ("tt", "ss", "ff", "sf", "fs")},
     spiceinit=("set ngbehavior=hsa",),
     pdk_folder="sky130A",
+    # Diffusion beside a gate, in um, at a contacted side and at a link between devices in series. Magic
+    # extracted the chain cells with 0.17 um at a shared contact, 0.315 um at an end and 0.105 um at a link.
+    diffusion_um=(0.24, 0.105),
 )
 
 # SG13G2 needs the PSP model compiled as OSDI, loaded from .spiceinit

@@ -10,7 +10,7 @@ from .kits import get_kit
 from .spec import read_toml
 
 TEMPLATES = Path(__file__).parent / "templates"
-BLOCKS = ("strongarm", "ctcomp")
+BLOCKS = ("strongarm", "ctcomp", "tspc_latch", "tri_selector")
 
 
 class DesignError(ValueError):
@@ -19,6 +19,28 @@ class DesignError(ValueError):
 
 def design_path(root, kit_name, block):
     return Path(root, "design", kit_name, f"{block}.toml")
+
+
+def read_targets(path, wanted):
+    """Positive numbers of the loop model's targets file and the run that wrote it.
+
+    wanted lists (table, key) pairs, and the result maps each key to its value.
+    """
+    path = Path(path)
+    data = read_toml(path, DesignError, "no targets file; run ortdroopsizer loop --write-targets")
+    values = {}
+    for table, key in wanted:
+        entry = data.get(table)
+        if not isinstance(entry, dict):
+            raise DesignError(f"{path}: no [{table}]")
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or math.isinf(value):
+            raise DesignError(f"{path}: [{table}] needs a positive number {key}")
+        values[key] = float(value)
+    run = data.get("run")
+    if isinstance(run, bool) or not isinstance(run, int):
+        raise DesignError(f"{path}: no run number")
+    return values, run
 
 
 def read_sizes(path, parts):

@@ -22,6 +22,9 @@ class Block:
     # Optuna candidates in one deck per corner
     batch = 16
 
+    # Corners that the block is judged at beside the specification's, as spec.Corner
+    extra_corners = ()
+
     def targets(self, spec, kit, arguments):
         """Targets of the block, a dataclass whose vars() go to results.json."""
         raise NotImplementedError
@@ -79,7 +82,7 @@ def takeover(chosen, incumbent, replace, every_corner):
     worst corner.
     """
     if not every_corner:
-        return False, "the run did not judge every corner of the specification"
+        return False, "the run did not judge every corner of the specification and of the block"
     if not chosen["judged"]["feasible"]:
         return False, "the candidate misses a target"
     if incumbent is None:
@@ -93,6 +96,21 @@ def takeover(chosen, incumbent, replace, every_corner):
                   f"against the design file's {incumbent['cost']:.4f}")
 
 
+def sizing_corners(spec, block, names=None):
+    """The corners to judge, every corner of the specification and the block unless names (comma-separated)
+    picks some, and all of those corners."""
+    every = (*spec.corners, *block.extra_corners)
+    if not names:
+        return every, every
+    by_name = {corner.name: corner for corner in every}
+    picked = []
+    for name in names.split(","):
+        if name not in by_name:
+            raise specification.SpecError(f"no corner {name!r}; valid corners: {', '.join(by_name)}")
+        picked.append(by_name[name])
+    return tuple(picked), every
+
+
 def run_size(arguments, block):
     """Equations, Optuna trials over every corner, a final check, and the design file."""
     import optuna
@@ -101,15 +119,13 @@ def run_size(arguments, block):
         raise ValueError("trials must not be negative")
     kit = get_kit(arguments.kit)
     spec = specification.load(arguments.spec, kit.name, arguments.root)
-    corners = spec.corners
-    if arguments.corners:
-        corners = tuple(spec.corner(name) for name in arguments.corners.split(","))
+    corners, every = sizing_corners(spec, block, arguments.corners)
     table = devices.read(kit.name, arguments.root)
     targets = block.targets(spec, kit, arguments)
 
     # Read the design file before anything runs, so that a garbled one stops the sizing at once
     path = design_path(arguments.root, kit.name, block.name)
-    every_corner = {corner.name for corner in corners} == {corner.name for corner in spec.corners}
+    every_corner = {corner.name for corner in corners} == {corner.name for corner in every}
     incumbent = block.incumbent(path)
     run = runs.new_run(arguments.root, " ".join(["ortdroopsizer size", "--kit", kit.name, "--block", block.name]))
 

@@ -3,8 +3,9 @@
 # Assemble a cell
 # Names are listed bottom first and the last row is the PMOS row under the n tap. Rows and plans are
 # dicts as for stack_rows, and each plate is {PLATE BELOW ABOVE} from join_plate. The ring must be
-# sized. The result gives centre, heights, rails and height, the top of the ring.
-proc assemble_cell {name names rows plans plates} {
+# sized. A cell given a height is padded to it, and otherwise takes the least height of its rows. The
+# result gives centre, heights, rails, height, the top of the ring, and least, the height the rows need.
+proc assemble_cell {name names rows plans plates {height ""}} {
     global rule ring via_heights
     if {![info exists ring(outer)]} {
         error "the ring is not sized"
@@ -16,7 +17,27 @@ proc assemble_cell {name names rows plans plates} {
 
     # Stack the rows above the ring
     set bottom 0
-    set stack [stack_rows $names $rows $plans [expr {$bottom + $rule(tap) + $rule(margin)}]]
+    set floor [expr {$bottom + $rule(tap) + $rule(margin)}]
+    set stack [stack_rows $names $rows $plans $floor]
+    set above [expr {$rule(item_spacing) + 2 * $rule(tap) + $rule(well_margin) + $rule(margin)}]
+    set least [expr {[dict get $stack top] + $above}]
+
+    # Pad the cell to its height
+    # The padding goes under the PMOS row, which rises with its lanes and tap, so that every row keeps
+    # short straps to the ring or the tap.
+    if {$height ne ""} {
+        positive_nm $height "cell height"
+        if {$height < $least} {
+            error "cell $name needs [format %.2f [expr {$least / 1000.0}]] um, more than its height of\
+                [format %.2f [expr {$height / 1000.0}]] um"
+        }
+        set padding [expr {$height - $least}]
+        dict set stack centre $last [expr {[dict get $stack centre $last] + $padding}]
+        foreach side {down up} {
+            dict set stack heights $last,$side [lmap y [dict get $stack heights $last,$side] {expr {$y + $padding}}]
+        }
+        dict set stack top [expr {[dict get $stack top] + $padding}]
+    }
 
     # Place the tap and ring
     set tap_low [expr {[dict get $stack top] + $rule(item_spacing)}]
@@ -56,7 +77,7 @@ proc assemble_cell {name names rows plans plates} {
         }
     }
     return [dict create centre [dict get $stack centre] heights [dict get $stack heights] rails $rails \
-        height $height]
+        height $height least $least]
 }
 
 # Label a port on its lane

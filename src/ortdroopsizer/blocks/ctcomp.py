@@ -2,10 +2,9 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
+from .. import netlist
 from ..netlist import DesignError, read_sizes
-from ..spec import read_toml
 from .strongarm import pair_sigma_mv, pair_width_for_sigma, split_fingers
 
 PARTS = ("tail_1", "input_p", "input_n", "load_1", "tail_2", "input_2", "load_2", "tail_3", "input_3",
@@ -62,21 +61,8 @@ def read_design(path):
 
 def read_targets(path):
     """The comparator's delays and offset sigma from a generated targets file, with the run that made it."""
-    path = Path(path)
-    data = read_toml(path, DesignError, "no targets file; run ortdroopsizer loop --write-targets")
-    entry = data.get("ctcomp")
-    if not isinstance(entry, dict):
-        raise DesignError(f"{path}: no [ctcomp]")
-    values = {}
-    for key in ("fall_delay_ns", "rise_delay_ns", "offset_sigma_mv"):
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or math.isinf(value):
-            raise DesignError(f"{path}: [ctcomp] needs a positive number {key}")
-        values[key] = float(value)
-    run = data.get("run")
-    if isinstance(run, bool) or not isinstance(run, int):
-        raise DesignError(f"{path}: no run number")
-    return values, run
+    return netlist.read_targets(path, tuple(("ctcomp", key) for key in ("fall_delay_ns", "rise_delay_ns",
+                                                                          "offset_sigma_mv")))
 
 
 def targets_from(spec, path):

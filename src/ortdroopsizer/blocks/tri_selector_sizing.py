@@ -1,0 +1,5 @@
+"""Tri-state selector block of the sizing flow."""
+
+from .chain_sizing import ChainCell
+
+BLOCK = ChainCell("tri_selector")

@@ -1,0 +1,18 @@
+* Deliberate test bug: a flag that EN_T sets again as it rises
+* The latches then copy the old DFF code at the recovery and lose the droop code.
+
+.subckt tspc_latch D B Q ENT TRI TRI_N VDD VSS
+Bcharge 0 Q I = ((v(ENT) < v(VDD) / 2 && v(D) > v(VDD) / 2) ? (v(VDD) - v(Q)) : 0) / 5k
++ + (v(TRI) > v(VDD) / 2 ? (v(B) - v(Q)) : 0) / 5k
++ + (v(D) < v(VDD) / 2 ? (0 - v(Q)) : 0) / 5k
+Cnode Q 0 100f
+.ends tspc_latch
+
+.subckt tri_selector B Q G ENT SET_N TRI TRI_N VGL VDD VSS
+Bflag 0 state I = ((v(ENT) > v(VDD) / 2) ? (v(VDD) - v(state)) : 0) / 1k
++ + (v(ENT) < v(VDD) / 2 ? (0 - v(state)) : 0) / 1k
+Cflag state 0 10f
+Etri TRI 0 state 0 1
+Btri_n TRI_N 0 V = v(VDD) - v(state)
+Bgate G 0 V = v(TRI) > v(VDD) / 2 ? min(v(VDD) - v(B), v(VDD) - v(Q)) : v(VDD) - v(Q)
+.ends tri_selector

@@ -2,7 +2,7 @@
 
 ortdroopsizer is a coarse-fine, react-then-write digital low-dropout regulator that feeds the always-on wake-up receiver from a 1.0 V rail, and the Python tool that sizes, characterises and signs it off. The regulator is laid out on SKY130 first and on SG13G2 in the next release.
 
-This release holds the clocked comparator (the cell `strongarm`, now a double-tail latch), carried through the whole chain: equation-first sizing refined by Optuna on batch ngspice against the offset budget, an offset model that measures each pair's share by a gate shift, a Jinja2 schematic template for both kits, a common-centroid Magic layout with dummies and a substrate guard ring, offset, kickback and noise benches, and sign-off of its DRC, LVS, extraction and offset rows at every corner. It also holds a closed-loop behavioural model of the regulator on SKY130, which settles the control rules and writes the targets of the next blocks, and the droop comparator, sized on one sizing flow with the strong-arm, laid out and signed off for DRC, LVS, extraction and its current, with its delay and offset rows printed while they are missed. Both comparators are drawn on one library of Magic procedures in `layout/sky130/lib/`. The rest of the tile is listed as open in `signoff/pending`.
+This release holds the clocked comparator (the cell `strongarm`, now a double-tail latch), carried through the whole chain: equation-first sizing refined by Optuna on batch ngspice against the offset budget, an offset model that measures each pair's share by a gate shift, a Jinja2 schematic template for both kits, a common-centroid Magic layout with dummies and a substrate guard ring, offset, kickback and noise benches, and sign-off of its DRC, LVS, extraction and offset rows at every corner. It also holds a closed-loop behavioural model of the regulator on SKY130, which settles the control rules and writes the targets of the next blocks, and the droop comparator, sized on one sizing flow with the strong-arm, laid out and signed off for DRC, LVS, extraction and its current, with its delay and offset rows printed while they are missed. Both comparators are drawn on one library of Magic procedures in `layout/sky130/lib/`. The release also holds the coarse chain's two cells, the TSPC latch and the tri-state selector with its copy of the EN_TRI flag, sized together in a chain bench of 16 bits, laid out on the same library, and signed off for DRC, LVS, extraction, their hold row and their own timing rows. The rest of the tile is listed as open in `signoff/pending`.
 
 ## What you need
 
@@ -35,11 +35,13 @@ and then run each command from that folder as it is written here. `python` is th
 
 | Command | What it does |
 |---|---|
-| `ortdroopsizer size --kit K --block B [--spec F] [--trials N] [--seed S] [--corners C] [--targets F] [--replace]` | Sizes block B (`strongarm` or `ctcomp`) from equations, refines it with N Optuna trials over every corner, and writes the chosen candidate into a run folder and, where the rules below allow, over `design/K/B.toml`. Both comparators read their targets from `design/K/targets.toml` unless you give `--targets` |
+| `ortdroopsizer size --kit K --block B [--spec F] [--trials N] [--seed S] [--corners C] [--targets F] [--replace]` | Sizes block B (`strongarm`, `ctcomp`, `tspc_latch` or `tri_selector`) from equations, refines it with N Optuna trials over every corner, and writes the chosen candidate into a run folder and, where the rules below allow, over `design/K/B.toml`. Every block reads its targets from `design/K/targets.toml` unless you give `--targets`. The two chain cells are judged at the skewed corners sf_cold and fs_hot too, each beside the other cell's design file |
 | `ortdroopsizer netlist --kit K --block B [-o FILE]` | Renders the block's netlist from its design file |
 | `python -m ortdroopsizer.blocks.ctcomp_benches --kit sky130` | Writes the droop comparator's signoff decks into `benches/sky130/` |
 | `python -m ortdroopsizer.blocks.ctcomp_benches --kit sky130 --run [--design F] [--samples N]` | Runs those decks on the schematic at every corner, with N mismatch samples of the offset (default 40), into a run folder |
 | `ortdroopsizer loop --kit sky130 [--corner C] [--seed S] [--design FILE] [--workers N] [--write-targets]` | Runs the closed-loop behavioural model of the regulator through every case at every corner, and judges the loop design (`design/sky130/loop.toml` unless you give `--design`) |
+| `python -m ortdroopsizer.blocks.chain_benches --kit sky130` | Writes the coarse chain's signoff decks `benches/sky130/tspc_chain.sp` and `tspc_hold.sp` |
+| `python -m ortdroopsizer.blocks.chain_benches --kit sky130 --run [--level-corners C] [--crossings]` | Runs both chain decks on the schematic at every corner and the skewed corners, or at the 20 crossings of process, temperature end and supply end, with the hold and timing checks against hand calculations, into a run folder. `--level-corners` also runs the chain with the gate-low level of the loop model's targets at those corners |
 | `python -m ortdroopsizer.blocks.strongarm_benches --kit sky130` | Writes the clocked comparator's offset deck `benches/sky130/offset.sp`, whose bisection the sizing and the offset model share |
 | `python -m ortdroopsizer.blocks.strongarm_offset --kit sky130 [--design F] [--netlist N] [--common-mode V]` | Measures each pair's share of the clocked comparator's offset by a gate shift at every corner, on its template or on a drawn or extracted netlist N, and estimates the offset sigma, into a run folder |
 | `python -m ortdroopsizer.blocks.strongarm_kickback --kit sky130 [--design F]` | Simulates one decision of both clocked comparators on the VOUT line at every corner, with VREF behind a range of source impedances, and reports the charge into each pin, the dip of each line and the trip shift, into a run folder |
@@ -66,4 +68,4 @@ Kits are `sky130` and `ihp-sg13g2`. Any other name stops the command with an err
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `study/` | Loop designs of the rejected attempts and of the sensitivity runs, which you run with `ortdroopsizer loop --design`, and the reports behind the droop comparator's figures |
 | `tests/` | Unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | The datasheets of the clocked comparator and the droop comparator, the control rules of the regulator (`control.rst`) and the design review table |
+| `doc/` | The datasheets of the clocked comparator, the droop comparator and the coarse chain's cells, the control rules of the regulator (`control.rst`) and the design review table |
