@@ -754,8 +754,9 @@ the offset budget makes 4.5 times wider than the first release's, the current
 that the latch and the release devices share while the drains fall, and the
 leakage of the latch tail while it is off. The narrower tail of run 41 slows
 the fall and adds 6.5 µA at fast_hot to the run 25 design. Two instances take
-more than the 50 µA quiescent row at fast_hot, so the tile's quiescent budget
-has to be redone with this figure before the tile is assembled.
+more than the 50 µA quiescent row at fast_hot and, with the droop comparator,
+at tt too, so the tile's quiescent budget has to be redone with this figure
+before the tile is assembled.
 
 The sign-off samples the offset at VREF only. The coarse instance compares
 against VREFH, 20 mV higher. The offset model on the extracted netlist at a
