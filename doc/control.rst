@@ -59,12 +59,12 @@ Both registers take one shared edge, the rise of CLK_1, which in steady
 state is CLK delayed by 20 ns in a delay line and by one gate of the
 generator. At slow_cold the model takes 8 ns for the gate and 16 ns for the
 flip-flops, so a strong-arm decision reaches the switches 44 ns after the CLK
-rise that made it, in the same CLK period. A dfxtp_1 that drives a latch and
-a selector takes longer than 16 ns there to raise its output, so the register
-delay must be measured on the control once it is built. This is longer than
-the 20 ns that the architecture names. A delay line short enough for 20 ns
-would make the shortest CLK_1 pulse shorter than the 20 ns that the coarse
-flip-flops need, and the model shows that the rules hold with 44 ns.
+rise that made it, in the same CLK period. This is longer than the 20 ns that
+the architecture names. A delay line short enough for 20 ns would make the
+shortest CLK_1 pulse shorter than the 20 ns that the coarse flip-flops need,
+and the model shows that the rules hold with 44 ns. A dfxtp_1 that drives a
+latch and a selector takes longer than 16 ns there to raise its output, so the
+register delay must be measured on the control once it is built.
 
 .. list-table:: Register actions at each shared edge
    :header-rows: 1
